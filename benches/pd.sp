@@ -1,0 +1,38 @@
+* gayal-front power-down bench: the whole circuit asleep (PD high) with CLK running at 32 MHz, at
+* code 7 (every DAC bit asked for, so the PD gating is what parks them). The figure is the supply
+* current from a transient (an .op can hide a floating node): idd_ua = I(VDD) + I(IREF pin), the
+* reference path counted too (second review, case 3). Also printed: each part.
+* The sequencer runs in Icarus (d_cosim), which draws no current here: its leakage and clock power
+* are left out of idd_ua until its synthesised netlist is in this deck (R1).
+.include ../ip/gayal_front_ms.sp
+.include ../ip/gayal_front.sp
+.include bench_supply.sp
+.param vdd=1.2
+RS p1 0 50
+XLG p1 rfin coil l=11.3n q=30
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 clk rst_n gayal_front_ms
+RL rfout 0 50
+VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
+RCLK clks clk 50
+VRST rsts 0 {vdd}
+RRST rsts rst_n 200
+VPD pds 0 {vdd}
+RPD pds pd 200
+VG2 g2s 0 {vdd}
+RG2 g2s g2 200
+VG1 g1s 0 {vdd}
+RG1 g1s g1 200
+VG0 g0s 0 {vdd}
+RG0 g0s g0 200
+.save v(vdds) i(vddm) i(virefm)
+.control
+set num_threads=1
+tran 1n 2u
+meas tran i_vdd_avg avg i(vddm) from=1u to=2u
+meas tran i_iref_avg avg i(virefm) from=1u to=2u
+let i_vdd_ua = i_vdd_avg*1e6
+let i_iref_ua = i_iref_avg*1e6
+let idd_ua = i_vdd_ua + i_iref_ua
+print i_vdd_ua i_iref_ua idd_ua
+.endc
+.end

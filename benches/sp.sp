@@ -1,0 +1,49 @@
+* gayal-front sp bench: S-parameters at 2.4 GHz on every gain code, and the operating point.
+* Port 1 (50 ohm) drives RFIN through the off-chip gate coil Lg (11.3 nH, Q 30); port 2 (50 ohm)
+* loads RFOUT. Prints per code: s11_cK_db, gain_cK_db (S21), i_vdd_cK_ma, i_iref_cK_ua, p_cK_mw, and
+* writes sp_codes.txt, from which benches/measure.py prints the judged figures (s11_db x8,
+* gain_c7_db, gain_step_db x7, gain_span_db, meets_s11_gain, power_c7_mw).
+* Power = VDD*(I_VDD + I_IREF), from the .op (R5).
+.include ../ip/gayal_front.sp
+.include bench_supply.sp
+.include bench_pins.sp
+.param vdd=1.2
+VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
+XLG p1 rfin coil l=11.3n q=30
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+let s11v = vector(8)*0
+let s21v = vector(8)*0
+let pv = vector(8)*0
+foreach k 0 1 2 3 4 5 6 7
+  alterparam code=$k
+  reset
+  op
+  let ivdd = i(vddm)*1e3
+  let iiref = i(virefm)*1e6
+  let pw = v(vdds)*(ivdd + iiref*1e-3)
+  let pv[$k] = pw
+  echo i_vdd_c{$k}_ma = $&ivdd
+  echo i_iref_c{$k}_ua = $&iiref
+  echo p_c{$k}_mw = $&pw
+  sp lin 1 2.4e9 2.4e9
+  let s11 = db(s_1_1)
+  let s21 = db(s_2_1)
+  let s11v[$k] = s11
+  let s21v[$k] = s21
+  echo s11_c{$k}_db = $&s11
+  echo gain_c{$k}_db = $&s21
+end
+setplot new
+let code = vector(8)
+let s11_db = const.s11v
+let s21_db = const.s21v
+let p_mw = const.pv
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata sp_codes.txt s11_db s21_db p_mw
+.endc
+.end

@@ -1,0 +1,13 @@
+* gayal_front: the macro top. lna_core with the on-chip source and drain coils (Ls, Ld, Q 10) and the
+* output match. The gate coil Lg (Q 30) is off-chip and belongs to the bench.
+.include lna_core.sp
+.include lna_out.sp
+.include coils.sp
+.subckt gayal_front RFIN RFOUT VDD VSS IREF PD G2 G1 G0 FC
+xcore RFIN src d VDD VSS IREF PD G2 G1 G0 FC lna_core
+* Ls: 2.05 nH sets Re(Zin) near 50 ohm with M1's wT and Cm/C_T.
+xls src VSS coil l=2.05n q=10
+* Ld: 4.39 nH resonates the drain (M2, M4, C1/C2 network) at 2.4 GHz.
+xld VDD d coil l=4.39n q=10
+xout d RFOUT VSS lna_out
+.ends gayal_front

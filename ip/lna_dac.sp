@@ -1,0 +1,79 @@
+* lna_dac: 3-bit binary PMOS current DAC biasing the aux CS M3 through M5.
+* IDAC   reference diode node, sunk by the Mn_ref leg of lna_bias (48 uA at tt).
+* G2..G0 code bits (G0 = LSB), CMOS at VDD levels; PD high = sleep.
+* VB3    M5 diode, to M3's gate through RBA in lna_rf.
+* A unit is on only when its Gk is high and PD is low; off units have their
+* gates parked at VDD. In PD the reference gate is pulled to VDD and VB3 is
+* clamped to VSS, so no DC path remains.
+.subckt lna_dac IDAC G2 G1 G0 PD VB3 VDD VSS
+
+* --- PMOS reference diode: 16 unit fingers of 2u/1u (long L for matching) ---
+* 48 uA / 16 = 3 uA a finger (Vsg 0.49-0.59 V over corners); LSB = 5 fingers
+* = 15.3 uA into M5 at tt. M3 sits at VCAS - Vgs4, below M5's Vds, so
+* I(M3)/I(M5) is about 44.5, not 48: 0.62-0.85 mA a step, 4.74 mA at code 7 at tt.
+XMref IDAC IDAC VDD VDD sg13_lv_pmos w=32u l=1u ng=16
+
+* --- binary units (5, 10, 20 fingers of the same 2u/1u), drains summed into VB3 ---
+* Vsd = VDD - Vgs5 >= 0.43 V at 1.08 V: saturated at ss 85 C and ss -40 C.
+XMu0 VB3 gu0 VDD VDD sg13_lv_pmos w=10u l=1u ng=5
+XMu1 VB3 gu1 VDD VDD sg13_lv_pmos w=20u l=1u ng=10
+XMu2 VB3 gu2 VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+
+* --- PD: local inverter; reference gate pulled to VDD in sleep ---
+* Logic: NMOS at l=0.13u (this kit's lowest NMOS leakage), PMOS at l=0.3u
+* (4-8x less leakage than 0.13u at ff 85 C); sizes are minimal, static only.
+XMpdp pdl PD VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMpdn pdl PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMru IDAC pdl VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* --- bit 0: en0 = G0 and not PD = NOR(not G0, PD) ---
+XMa0p gb0 G0 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa0n gb0 G0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb0p xn0 gb0 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMc0p en0 PD xn0 VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMb0n en0 gb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc0n en0 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd0p enb0 en0 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMd0n enb0 en0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* transmission gate from the reference gate (0.5-0.8 V); 4u halves: with 1u
+* ones the unit gates (about 0.3 pF for bit 2, estimated) left a tail that
+* took VB3 235 ns to settle at ss -40 C after PD (134 ns with 4u). No leakage
+* cost: both ends sit at VDD in PD.
+XMt0n gu0 en0 IDAC VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMt0p gu0 enb0 IDAC VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* park at VDD when off
+XMk0 gu0 en0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* --- bit 1 (same cells) ---
+XMa1p gb1 G1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa1n gb1 G1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb1p xn1 gb1 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMc1p en1 PD xn1 VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMb1n en1 gb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc1n en1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd1p enb1 en1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMd1n enb1 en1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMt1n gu1 en1 IDAC VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMt1p gu1 enb1 IDAC VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMk1 gu1 en1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* --- bit 2 (same cells) ---
+XMa2p gb2 G2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa2n gb2 G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb2p xn2 gb2 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMc2p en2 PD xn2 VDD sg13_lv_pmos w=1u l=0.3u ng=1
+XMb2n en2 gb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMc2n en2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMd2p enb2 en2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMd2n enb2 en2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMt2n gu2 en2 IDAC VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMt2p gu2 enb2 IDAC VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMk2 gu2 en2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* --- M5: M3's density (5 um fingers); M3 (w=240u ng=48) / M5 = 48 ---
+XM5 VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* VB3 bypass 1.0 pF: RBA's far end at RF; C*Vgs5/I_LSB = 30-40 ns at code 1.
+XCb3 VB3 VSS cap_cmim w=26u l=26u
+* VB3 clamp in PD.
+XMcl3 VB3 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends lna_dac

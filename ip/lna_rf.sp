@@ -1,0 +1,44 @@
+* lna_rf: the two RF branches of gayal-front.
+* Main branch: C0 - g1 - M1 (inductively degenerated through SRC, Ls outside) - M2 cascode - D.
+* Aux branch: g1 - C_AUX - g3 - M3 (grounded source) - M4 cascode - D.
+* The match is Re(Zin) = wT1*Ls*(Cm/C_T)^2 with Cm = Cgs1 + Cex and the aux load a shunt
+* C_L = C_AUX*C3/(C_AUX + C3) on g1 (architecture, section 3); sizes were first set by hand from
+* those relations and then tuned by .sp runs at typical (see docs/failures and the README).
+* Ports: RFIN (after the off-chip Lg), SRC (to Ls), D (to Ld and lna_out), VB1 and VB3 (DC bias from
+* lna_bias and lna_dac), VCAS (cascode gates), FC (high = fast-charge switch across RB closed).
+.subckt lna_rf RFIN SRC D VB1 VB3 VCAS FC VDD VSS
+* C0: DC block from the pad; 2.74 pF (42.7 um square MIM) is large against C_T (about 0.5 pF), so it
+* only trims the input resonance with Lg.
+XC0 RFIN g1 cap_cmim w=42.7u l=42.7u
+* Cex: 79 fF gate-source extension, raises Cm so that Q_in = 1/(2*Rs*w0*C_T) stays near 1.3 (R3).
+XCex g1 SRC cap_cmim w=7.25u l=7.25u
+* M1: main common source, 28 fingers of 5 um at 1.4 mA (gm/Id about 13, fT about 20 GHz); 28x Mb1.
+XM1 d1 g1 SRC VSS sg13_lv_nmos w=140u l=0.13u ng=28
+* M2: cascode at M1's density, so the VCAS replica (lna_bias) puts M1's drain near its diode's Vds (R5).
+XM2 D VCAS d1 VSS sg13_lv_nmos w=140u l=0.13u ng=28
+* C_AUX: 348 fF couples g1 to the aux gate; small against C3 at code 7 so the code moves C_L
+* (and so S11) little (R3: about 300 fF); tuned for a 6-7 dB span with S11 centred on the codes.
+XCaux g1 g3 cap_cmim w=15.25u l=15.25u
+* M3: aux common source, 48 fingers of 5 um; 4.5-4.8 mA at code 7 puts it near inversion
+* coefficient 4 (gm/Id about 11, fT3 near 20 GHz; R4); mirrors M5 in lna_dac through RBA.
+XM3 d3 g3 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=48
+* M4: cascode of M3 at M3's density (same replica argument).
+XM4 D VCAS d3 VSS sg13_lv_nmos w=240u l=0.13u ng=48
+* RB: 10 kohm rppd from the bypassed VB1 to g1; large against the input tank so its noise and
+* its load on g1 stay small; with about 4 pF on g1 it is the slow part of wake-up, hence FC.
+XRB VB1 g1 VSS rppd w=0.5u l=19u
+* RBA: 10 kohm rppd from the bypassed VB3 to g3, isolating the DAC from the RF gate.
+XRBA VB3 g3 VSS rppd w=0.5u l=19u
+* FC switch across RB: a transmission gate (conducts from 0 V to Vb1 at 1.08 V, ss, cold);
+* 2 um NMOS and 2 um PMOS keep the load on g1 to a few fF.
+XSN VB1 FC g1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XSP VB1 fcb g1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* Inverter for the PMOS side of the switch (minimum sizes).
+XIN fcb FC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIP fcb FC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* Estimated wire loads (estimates, not extracted; they go when the core is drawn and extracted).
+Cw_g1 g1 VSS 10f
+Cw_src SRC VSS 10f
+Cw_g3 g3 VSS 10f
+Cw_d D VSS 20f
+.ends lna_rf
