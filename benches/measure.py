@@ -2,7 +2,7 @@
 """Figures that the gayal-front benches compute in code, from ngspice wrdata files.
 
     python3 benches/measure.py sp    DIR       reads DIR/sp_codes.txt  (code s11_db s21_db p_mw)
-    python3 benches/measure.py noise DIR       reads DIR/noise.txt     (frequency inoise)
+    python3 benches/measure.py noise DIR       reads DIR/noise_c0.txt .. noise_c7.txt (frequency inoise)
     python3 benches/measure.py wake  DIR       reads DIR/wake.txt      (time pd src out code)
     python3 benches/measure.py iip3  DIR --f1 F1 --f2 F2 --pin-dbm P [--from T]
                                                reads DIR/iip3.txt      (time out)
@@ -273,7 +273,8 @@ def stability(s11, s12, s21, s22):
     """
     delta = s11 * s22 - s12 * s21
     mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    with np.errstate(divide="ignore"):  # K is infinite for a unilateral two-port (S12 = 0)
+        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
     return mu, k, abs(delta)
 
 
@@ -308,8 +309,11 @@ def run(kind, folder, args):
         c = read_table(p + "sp_codes.txt", ["code", "s11_db", "s21_db", "p_mw"])
         return sp_figures(c["code"], c["s11_db"], c["s21_db"], c["p_mw"]), []
     if kind == "noise":
-        c = read_table(p + "noise.txt", ["frequency", "inoise"])
-        return [("nf_c7_db", noise_figure_db(c["frequency"], c["inoise"]))], []
+        nf = []
+        for k in range(N_CODES):
+            c = read_table(p + f"noise_c{k}.txt", ["frequency", "inoise"])
+            nf.append((f"nf_c{k}_db", noise_figure_db(c["frequency"], c["inoise"])))
+        return nf, []  # the per-code names include the judged nf_c7_db
     if kind == "wake":
         c = read_table(p + "wake.txt", ["time", "pd", "src", "out", "code"])
         return wake_figures(c["time"], c["pd"], c["src"], c["out"], c["code"])

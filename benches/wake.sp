@@ -2,7 +2,7 @@
 * sequencer rtl/wake_seq.sv in Icarus through d_cosim) wakes three times, with a -40 dBm 2.4 GHz tone
 * on RFIN from 50 ohm through the off-chip Lg and RFOUT into 50 ohm:
 *  1. from sleep at code 7 (PD falls at t_w1);
-*  2. after a PD pulse of 12 ns that holds no rising CLK edge (R7), code 7;
+*  2. after a PD pulse of 12 ns (1290-1302 ns) that holds no rising CLK edge (R7), code 7;
 *  3. after a longer sleep in which the code moves to 1: the aux bias recharges at one LSB (second
 *     review, case 1).
 * CLK (32 MHz), RST_N and PD are CMOS at {vdd} levels with 100 ps edges through 50 ohm (CLK) and
@@ -12,7 +12,9 @@
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .param vdd=1.2
-.param t_w1=0.3u t_p1=1.803u t_w2=1.815u t_s3=3.3u t_c3=3.4u t_w3=3.8u t_end=5.3u
+* Each wake-up window is at least 1.19 us, so a settling time past the 1 us limit shows as such
+* (measure.py takes the final value from the window's last 100 ns).
+.param t_w1=0.1u t_p1=1.29u t_w2=1.302u t_s3=2.502u t_c3=2.6u t_w3=2.8u t_end=4.0u
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.4e9)
 RS vs p1 50
@@ -35,9 +37,14 @@ RG1 g1s g1 200
 VG0 g0s 0 {vdd}
 RG0 g0s g0 200
 .save v(pd) v(vs) v(rfout) v(g2) v(g1) v(g0) v(vdds)
+* Trapezoidal integration and reltol 1e-3 in this deck alone (the configuration sets gear, 1e-4):
+* gear's numerical damping read the tone 0.4 dB low at 1e-3, and gear at 1e-4 took 18 minutes a
+* corner. On the first 0.5 us at tt the tone gain read 15.88 dB (gear, 1e-4), 15.50 dB (gear, 1e-3)
+* and 15.87 dB (trap, 1e-3), the last in a quarter of the time of the first.
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
-tran 20p 5.3u 0 20p
+tran 20p 4.0u 0 20p
 let src = v(vs)
 let out = v(rfout)
 let half = v(vdds)/2

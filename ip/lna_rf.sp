@@ -7,9 +7,10 @@
 * Ports: RFIN (after the off-chip Lg), SRC (to Ls), D (to Ld and lna_out), VB1 and VB3 (DC bias from
 * lna_bias and lna_dac), VCAS (cascode gates), FC (high = fast-charge switch across RB closed).
 .subckt lna_rf RFIN SRC D VB1 VB3 VCAS FC VDD VSS
-* C0: DC block from the pad; 2.74 pF (42.7 um square MIM) is large against C_T (about 0.5 pF), so it
-* only trims the input resonance with Lg.
-XC0 RFIN g1 cap_cmim w=42.7u l=42.7u
+* C0: DC block from the pad; 2.4 pF (40 um square MIM) is large against C_T (about 0.5 pF), so it
+* only trims the input resonance with Lg: chosen so that S11 at codes 0 and 7 are equal (about
+* -16 dB at tt), the match centred on the codes (R3).
+XC0 RFIN g1 cap_cmim w=40u l=40u
 * Cex: 79 fF gate-source extension, raises Cm so that Q_in = 1/(2*Rs*w0*C_T) stays near 1.3 (R3).
 XCex g1 SRC cap_cmim w=7.25u l=7.25u
 * M1: main common source, 28 fingers of 5 um at 1.4 mA (gm/Id about 13, fT about 20 GHz); 28x Mb1.

@@ -149,17 +149,26 @@ def test_missing_file_fails(tmp_path, main):
 # ---------------------------------------------------------------- noise
 def test_noise_3db_and_0db(tmp_path):
     f = [2.3e9, 2.5e9]
-    # inoise^2 linear in f through 2*4kT0Rs at 2.4 GHz
-    write(tmp_path / "noise.txt", ["frequency", "inoise"], [f, np.sqrt([1.5 * KT0RS, 2.5 * KT0RS])])
+    # Code 7: inoise^2 linear in f through 2*4kT0Rs at 2.4 GHz (3.0103 dB); code k: (1 + k/7)*4kT0Rs,
+    # so each code's figure is its own and code 0 reads 0 dB.
+    for k in range(8):
+        scale = 1 + k / 7
+        write(tmp_path / f"noise_c{k}.txt", ["frequency", "inoise"], [f, np.sqrt([(scale - 0.5 * k / 7) * KT0RS, (scale + 0.5 * k / 7) * KT0RS])])
     rc, figs, err = cli("noise", tmp_path)
-    assert rc == 0 and figs[0][0] == "nf_c7_db" and figs[0][1] == pytest.approx(3.0103, abs=1e-4)
+    assert rc == 0 and values(figs, "nf_c7_db") == pytest.approx([3.0103], abs=1e-4)
+    assert [values(figs, f"nf_c{k}_db")[0] for k in range(8)] == pytest.approx([10 * math.log10(1 + k / 7) for k in range(8)], abs=1e-4)
     assert measure.noise_figure_db([2.4e9], [math.sqrt(KT0RS)]) == pytest.approx(0.0, abs=1e-9)
     assert measure.noise_figure_db(f, [math.sqrt(2 * KT0RS)] * 2) == pytest.approx(3.0103, abs=1e-4)
 
 
 def test_noise_outside_range_fails(tmp_path, main):
-    write(tmp_path / "noise.txt", ["frequency", "inoise"], [[1e9, 2e9], [1e-9, 1e-9]])
+    for k in range(8):
+        write(tmp_path / f"noise_c{k}.txt", ["frequency", "inoise"], [[2.3e9, 2.5e9], [1e-9, 1e-9]])
+    write(tmp_path / "noise_c3.txt", ["frequency", "inoise"], [[1e9, 2e9], [1e-9, 1e-9]])
     assert "outside" in failed(main("noise", tmp_path))
+    write(tmp_path / "noise_c3.txt", ["frequency", "inoise"], [[2.3e9, 2.5e9], [1e-9, 1e-9]])
+    os.remove(tmp_path / "noise_c5.txt")  # one code missing
+    assert "cannot read" in failed(main("noise", tmp_path))
 
 
 # ---------------------------------------------------------------- wake
