@@ -1,7 +1,9 @@
 * gayal-front power-down bench: the whole circuit asleep (PD high) with CLK running at 32 MHz, at
 * code 7 (every DAC bit asked for, so the PD gating is what parks them). The figure is the supply
 * current from a transient (an .op can hide a floating node): idd_ua = I(VDD) + I(IREF pin), the
-* reference path counted too (second review, case 3). Also printed: each part.
+* reference path counted too (second review, case 3). Also printed: each part, with the VDD current
+* split into the two RF stacks (the current of the drain coil Ld, which feeds M2 and M4) and the rest
+* (bias, DAC, PD inverter, FC buffer).
 * The sequencer runs in Icarus (d_cosim), which draws no current here: its leakage and clock power
 * are left out of idd_ua until its synthesised netlist is in this deck (R1).
 .include ../ip/gayal_front_ms.sp
@@ -24,15 +26,18 @@ VG1 g1s 0 {vdd}
 RG1 g1s g1 200
 VG0 g0s 0 {vdd}
 RG0 g0s g0 200
-.save v(vdds) i(vddm) i(virefm)
+.save v(vdds) i(vddm) i(virefm) i(l.xdut.xfront.xld.l1)
 .control
 set num_threads=1
 tran 1n 2u
 meas tran i_vdd_avg avg i(vddm) from=1u to=2u
 meas tran i_iref_avg avg i(virefm) from=1u to=2u
+meas tran i_ld_avg avg i(l.xdut.xfront.xld.l1) from=1u to=2u
 let i_vdd_ua = i_vdd_avg*1e6
 let i_iref_ua = i_iref_avg*1e6
 let idd_ua = i_vdd_ua + i_iref_ua
-print i_vdd_ua i_iref_ua idd_ua
+let i_rf_stacks_ua = i_ld_avg*1e6
+let i_bias_dac_logic_ua = i_vdd_ua - i_rf_stacks_ua
+print i_vdd_ua i_iref_ua i_rf_stacks_ua i_bias_dac_logic_ua idd_ua
 .endc
 .end

@@ -18,6 +18,7 @@
 *   mkdir -p /tmp/wsc && sed "s#\$ROOT#$PWD#g" ip/gayal_front_ms.sp > /tmp/wsc/gayal_front_ms.sp
 *   sed "s#\$ROOT/ip/#/tmp/wsc/#; s#\$ROOT#$PWD#g" tests/cases/wake_seq_cosim.sp > /tmp/wsc/wake_seq_cosim.sp
 *   (cd /tmp/wsc && ngspice -b wake_seq_cosim.sp)
+* tests/test_wake_seq_cosim.py runs it so under pytest (make test).
 * n_fc in the control section must equal the N_FC that the .vvp was built with.
 
 .param vdd=1.2

@@ -4,8 +4,9 @@ gayal-front is a power-scalable 2.4 GHz low-noise amplifier macro for the receiv
 in IHP SG13G2 with its 1.2 V sg13_lv MOS (1.08 to 1.32 V, -40 to 85 C). An inductively degenerated
 main cascode holds the input match at one fixed bias, while an auxiliary grounded-source cascode, fed
 from the same gate through a small C_AUX and biased by a 3-bit PMOS current DAC, scales the gain with
-its current over eight codes. Power-down (PD high) leaves it drawing nanoamperes, and a SystemVerilog
-sequencer, run inside ngspice through d_cosim, fast-charges the bias on wake-up.
+its current over eight codes. In power-down (PD high) it draws 0.33 uA at the fast, 1.32 V, 85 C corner
+(schematic, the sequencer's own current left out), and a SystemVerilog sequencer, run inside ngspice
+through d_cosim, fast-charges the bias on wake-up.
 
 ```
             off-chip                 lna_core (to be drawn)                        on-chip, lumped
@@ -18,19 +19,6 @@ sequencer, run inside ngspice through d_cosim, fast-charges the bias on wake-up.
        VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD
  logic: CLK, RST_N, PD --> wake_seq (gated clock; Icarus in ngspice via d_cosim) --> FC
 ```
-
-## Commands
-
-- `make sim`: the whole macro at typical (tt, 1.2 V, 27 C): S11, S21, NF and power per gain code, and
-  the wake-up, as a table (schematic netlists).
-- `make test`: what CI runs (`.ci/run` installs the Python packages into `.venv` and calls it): builds
-  everything from source (the sequencer's `.vvp` for d_cosim), runs the measurement tests, runs
-  `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`.
-
-The project needs the `signoff` command (the project's sign-off tool; `signoff help`), ngspice 45 with
-XSPICE and its Icarus bridge, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
-that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints. Nothing here is signed off yet.
 
 ## Results
 
@@ -87,6 +75,19 @@ settled gain at code 1 after wake-up: 12.96 dB
 ```
 
 
+## Commands
+
+- `make sim`: the whole macro at typical (tt, 1.2 V, 27 C): S11, S21, NF and power per gain code, and
+  the wake-up, as a table (schematic netlists).
+- `make test`: what CI runs (`.ci/run` installs the Python packages into `.venv` and calls it): builds
+  everything from source (the sequencer's `.vvp` for d_cosim), runs the measurement tests, runs
+  `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`.
+
+The project needs the `signoff` command (the project's sign-off tool; `signoff help`), ngspice 45 with
+XSPICE and its Icarus bridge, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which CI prints. Nothing here is signed off yet.
+
 ## Layout of the tree
 
 | folder | what |
@@ -95,7 +96,7 @@ settled gain at code 1 after wake-up: 12.96 dB
 | rtl/ | wake_seq.sv, the wake-up sequencer |
 | benches/ | the ngspice decks (sp, noise, stab, wake, pd, iip3), their fixtures, measure.py (the figures computed in code) and sim_table.py (the table of `make sim`) |
 | signoff/ | gayal_front.toml (the configuration), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
-| tests/ | test_measure.py (pytest), cases/ (test inputs written here), faults/ (planted faults) |
+| tests/ | test_measure.py and test_wake_seq_cosim.py (pytest), cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
 | docs/ | review.md (the review table), failures/ (a note for each design failure met) |
 
 ## Interface
