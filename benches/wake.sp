@@ -13,8 +13,8 @@
 .include bench_supply.sp
 .param vdd=1.2
 * Each wake-up window is at least 1.19 us, so a settling time past the 1 us limit shows as such
-* (measure.py takes the final value from the window's last 100 ns).
-.param t_w1=0.1u t_p1=1.29u t_w2=1.302u t_s3=2.502u t_c3=2.6u t_w3=2.8u t_end=4.0u
+* (measure.py takes the final value from the window's last 100 ns); the run ends at 4.0 us.
+.param t_w1=0.1u t_p1=1.29u t_w2=1.302u t_s3=2.502u t_c3=2.6u t_w3=2.8u
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.4e9)
 RS vs p1 50
