@@ -22,8 +22,8 @@ through d_cosim, fast-charges the bias on wake-up.
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/gayal_front.toml` (whole, 4.5 minutes on
-8 cores, 2026-12-23), on the **schematic**: every block in transistors with the kit's junction areas and
+All figures below come from one run, `signoff run signoff/gayal_front.toml` (whole, 5.0 minutes on
+8 cores, 2026-12-23, after the noise bench fix of docs/failures), on the **schematic**: every block in transistors with the kit's junction areas and
 estimated wire loads (plain capacitors marked as estimates in ip/lna_rf.sp and ip/lna_out.sp), the
 coils as lumped series L-R models, the sequencer in Icarus through d_cosim. Nothing is drawn or
 extracted yet, and no model exists yet. The run ended SIGNOFF OPEN: every row built is met at every
@@ -35,7 +35,7 @@ corner; the rows of the model, the logic bench and the flow are not built (see `
 | gain at code 7, S21 (dB) | >= 10 | 17.0 | 16.2 | 16.7 | 16.7 | 17.3 |
 | least gain step (dB) | >= 0.2 | 0.41 | 0.40 | 0.41 | 0.38 | 0.40 |
 | gain span, code 0 to 7 (dB) | >= 5 | 6.33 | 6.12 | 6.13 | 6.31 | 6.35 |
-| NF at code 7, .noise (dB) | <= 4.5 | 1.86 | 2.08 | 1.55 | 2.17 | 1.61 |
+| NF at code 7, .noise, 290 K source (dB) | <= 4.5 | 1.59 | 1.83 | 1.26 | 1.91 | 1.32 |
 | wake-up to within 1 dB, worst of 3 wake-ups (us) | <= 1 | 0.16 | 0.17 | 0.20 | 0.25 | 0.25 |
 | power-down current, VDD + IREF pin (uA) | <= 2 (ff_hot) | 0.006 | 0.010 | 0.0001 | 0.33 | 0.004 |
 | settled tone gain at code 7 after wake-up (dB) | >= 10 | 16.9 | 16.1 | 16.6 | 16.7 | 17.2 |
@@ -61,14 +61,14 @@ benches at tt):
 ```
 gayal-front at tt (1.2 V, 27 C), schematic with estimated wire loads; runs of `make sim`
 code   S11 dB   S21 dB   NF dB    P mW
-   0   -16.05    10.63    1.88    1.83
-   1   -24.25    13.01    1.93    2.86
-   2   -20.53    14.08    1.93    3.70
-   3   -18.81    14.88    1.92    4.51
-   4   -17.74    15.53    1.90    5.29
-   5   -16.98    16.08    1.88    6.07
-   6   -16.38    16.55    1.87    6.83
-   7   -15.90    16.96    1.86    7.59
+   0   -16.05    10.63    1.61    1.83
+   1   -24.25    13.01    1.67    2.86
+   2   -20.53    14.08    1.66    3.70
+   3   -18.81    14.88    1.65    4.51
+   4   -17.74    15.53    1.63    5.29
+   5   -16.98    16.08    1.61    6.07
+   6   -16.38    16.55    1.60    6.83
+   7   -15.90    16.96    1.59    7.59
 wake-up (from PD release to within 1 dB), per wake-up in the run: 0.142 us, 0.130 us, 0.159 us
 settled gain at code 7 after wake-up: 16.88 dB, 16.88 dB
 settled gain at code 1 after wake-up: 12.96 dB
