@@ -3,10 +3,9 @@
 * the standard source: after each reset the deck reads the resistor's temperature and sets its dtemp
 * to 16.85 C less that (ngspice 45 read the instance parameter temp=16.85 as 317 K in noise, and
 * dtemp as given; checked on a lone resistor at -40, 27 and 85 C). The 50 ohm load is noiseless
-* (the DUT's own NF). The gate coil
-* Lg (Q 30) is the bench's, at the corner's temperature. Default sparse solver: KLU breaks .noise.
+* (the DUT's own NF). The gate coil Lg (Q 30) is the bench's, at the corner's temperature. Default sparse solver: KLU breaks .noise.
 * Writes noise_cK.txt (frequency, inoise in V/rtHz referred to the source EMF) for K = 0..7;
-* benches/measure.py prints nf_cK_db for each and nf_c7_db.
+* benches/measure.py prints nf_cK_db for each; nf_c7_db is the judged one.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .include bench_pins.sp

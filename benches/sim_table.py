@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The table of `make sim`: gayal-front at typical, per gain code, from the runs that
-`signoff sim ... --corner tt` left in build/signoff (schematic netlists).
+`signoff sim ... --corner tt --out SIM_DIR/BENCH` left (schematic netlists).
 
-    python3 benches/sim_table.py [BUILD_DIR]
+    python3 benches/sim_table.py [SIM_DIR]      (default build/sim, as `make sim` writes it)
 
 Reads the sp bench's sp_codes.txt, the noise bench's noise_cK.txt and the wake bench's
 post.log (the figures benches/measure.py printed). A missing file fails the table.
@@ -16,8 +16,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 
-def run_dir(build, bench):
-    return os.path.join(build, "signoff", f"gayal_front.sim.{bench}", "spec", bench, "tt")
+def run_dir(sim, bench):
+    return os.path.join(sim, bench, "spec", bench, "tt")
 
 
 def figures(path):
@@ -34,7 +34,7 @@ def figures(path):
     return found
 
 
-def main(build="build"):
+def main(build="build/sim"):
     try:
         sp = measure.read_table(os.path.join(run_dir(build, "sp"), "sp_codes.txt"), ["code", "s11_db", "s21_db", "p_mw"])
         nf = []

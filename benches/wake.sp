@@ -39,8 +39,9 @@ RG0 g0s g0 200
 .save v(pd) v(vs) v(rfout) v(g2) v(g1) v(g0) v(vdds)
 * Trapezoidal integration and reltol 1e-3 in this deck alone (the configuration sets gear, 1e-4):
 * gear's numerical damping read the tone 0.4 dB low at 1e-3, and gear at 1e-4 took 18 minutes a
-* corner. On the first 0.5 us at tt the tone gain read 15.88 dB (gear, 1e-4), 15.50 dB (gear, 1e-3)
-* and 15.87 dB (trap, 1e-3), the last in a quarter of the time of the first.
+* corner. On an earlier timeline of this deck at tt (PD released at 0.3 us, read at 0.49 us, before FC
+* opened) the tone gain read 15.88 dB (gear, 1e-4), 15.50 dB (gear, 1e-3) and 15.87 dB (trap, 1e-3),
+* the last in a quarter of the time of the first (scratch copies, schematic).
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
