@@ -1,5 +1,5 @@
 * Bench fixture for gayal_front's decks with static pins: the gain code and PD, FC levels.
-* Static logic pins at {vdd} levels (R9) through 200 ohm, as from a CMOS driver.
+* Static logic pins at {vdd} levels through 200 ohm, as from a CMOS driver.
 .param code=7 pd=0 fc=0
 .param b2={floor(code/4)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 VG2 g2s 0 {vdd*b2}

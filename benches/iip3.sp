@@ -10,7 +10,7 @@
 VS1 vs1 0 dc 0 sin(0 11.247m 2.40e9)
 VS2 vs vs1 dc 0 sin(0 11.247m 2.42e9)
 RS vs p1 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
 RL rfout 0 50
 .control

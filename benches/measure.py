@@ -4,6 +4,7 @@
     python3 benches/measure.py sp    DIR       reads DIR/sp_codes.txt  (code s11_db s21_db p_mw)
     python3 benches/measure.py noise DIR       reads DIR/noise_c0.txt .. noise_c7.txt (frequency inoise)
     python3 benches/measure.py wake  DIR       reads DIR/wake.txt      (time pd src out code)
+    python3 benches/measure.py codestep DIR    reads DIR/codestep.txt  (time src out code)
     python3 benches/measure.py iip3  DIR --f1 F1 --f2 F2 --pin-dbm P [--from T]
                                                reads DIR/iip3.txt      (time out)
     python3 benches/measure.py stab  DIR       reads DIR/stab_c0.txt and DIR/stab_c7.txt
@@ -140,11 +141,11 @@ def envelope(tu, xu, f0=F0, per_period=32, periods=4):
     return tu[: len(z)] + 0.5 * (tu[m - 1] - tu[0]), 2 * np.abs(z)
 
 
-def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9):
+def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9, tol_db=1.0):
     """Settle time and gain of one wake-up window [t_rel, t_end].
 
     final A = mean envelope over the last final_s;
-    settle = last envelope time outside A*10^(+-1/20), minus t_rel
+    settle = last envelope time outside A*10^(+-tol_db/20), minus t_rel
              (t_end - t_rel, and settled False, if it is outside at the end);
     gain_db = 20*log10(2*A_out/A_src)  (transducer gain from the EMF into 50 ohm).
     Returns (settle_s, gain_db, code, settled).
@@ -164,7 +165,7 @@ def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9):
     fin_out, fin_src = np.mean(a_out[last]), np.mean(a_src[last])
     if fin_out <= 0 or fin_src <= 0:
         raise MeasureError(f"window at {t_rel * 1e6:.4f} us: no tone at out or src")
-    outside = (a_out < fin_out * 10 ** (-1 / 20)) | (a_out > fin_out * 10 ** (1 / 20))
+    outside = (a_out < fin_out * 10 ** (-tol_db / 20)) | (a_out > fin_out * 10 ** (tol_db / 20))
     if outside[-1]:
         settle, settled = t_end - t_rel, False
     elif outside.any():
@@ -209,6 +210,35 @@ def wake_figures(t, pd, src, out, code, f0=F0):
             figures += [(f"gain_c{k}_db", gain), (f"settle_c{k}_us", settle * 1e6)]
     figures.append(("wake_windows", float(len(falls))))
     return figures, notes
+
+
+def code_step_figures(t, src, out, code, f0=F0):
+    """Settling after each change of the gain code while awake.
+
+    A step is where the code (rounded) changes; its window ends at the next step or at the
+    end of the data. Per step from code A to B: settle_us (to within 1 dB of the final gain),
+    settle_fine_us (within 0.1 dB), and gain_cB_db at the window's end.
+    """
+    keep = np.concatenate((np.diff(t) != 0, [True]))
+    t, src, out, code = (np.asarray(a, float)[keep] for a in (t, src, out, code))
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time has fewer than 2 points or is not increasing")
+    k = np.rint(code)
+    steps = np.nonzero(np.diff(k) != 0)[0]
+    if len(steps) == 0:
+        raise MeasureError("the code never changes")
+    figures = []
+    for n, i in enumerate(steps):
+        t_step = t[i + 1]
+        t_end = t[steps[n + 1]] if n + 1 < len(steps) else t[-1]
+        coarse, gain, to, _ = wake_window(t, src, out, code, t_step, t_end, f0)
+        fine, _, _, settled = wake_window(t, src, out, code, t_step, t_end, f0, tol_db=0.1)
+        if not settled:
+            raise MeasureError(f"step at {t_step * 1e6:.4f} us is outside 0.1 dB at its end")
+        name = f"c{int(k[i])}_c{to}"
+        figures += [("settle_us", coarse * 1e6), ("settle_fine_us", fine * 1e6),
+                    (f"settle_fine_{name}_us", fine * 1e6), (f"gain_c{to}_db", gain)]
+    return figures
 
 
 def dbm(a, r=RS):
@@ -317,6 +347,9 @@ def run(kind, folder, args):
     if kind == "wake":
         c = read_table(p + "wake.txt", ["time", "pd", "src", "out", "code"])
         return wake_figures(c["time"], c["pd"], c["src"], c["out"], c["code"])
+    if kind == "codestep":
+        c = read_table(p + "codestep.txt", ["time", "src", "out", "code"])
+        return code_step_figures(c["time"], c["src"], c["out"], c["code"]), []
     if kind == "iip3":
         if None in (args.f1, args.f2, args.pin_dbm):
             raise MeasureError("iip3 needs --f1, --f2 and --pin-dbm")
@@ -335,7 +368,7 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     ap = _Parser(description="bench figures from ngspice wrdata files")
-    ap.add_argument("kind", choices=["sp", "noise", "wake", "iip3", "stab"])
+    ap.add_argument("kind", choices=["sp", "noise", "wake", "codestep", "iip3", "stab"])
     ap.add_argument("folder")
     ap.add_argument("--f1", type=float)
     ap.add_argument("--f2", type=float)

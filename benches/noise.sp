@@ -12,7 +12,7 @@
 .param vdd=1.2
 VS vs 0 dc 0 ac 1
 RS vs p1 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
 RL rfout 0 50 noisy=0
 .control

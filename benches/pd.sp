@@ -5,13 +5,13 @@
 * split into the two RF stacks (the current of the drain coil Ld, which feeds M2 and M4) and the rest
 * (bias, DAC, PD inverter, FC buffer).
 * The sequencer runs in Icarus (d_cosim), which draws no current here: its leakage and clock power
-* are left out of idd_ua until its synthesised netlist is in this deck (R1).
+* are left out of idd_ua until its synthesised netlist is in this deck.
 .include ../ip/gayal_front_ms.sp
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .param vdd=1.2
 RS p1 0 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 clk rst_n gayal_front_ms
 RL rfout 0 50
 VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)

@@ -1,15 +1,16 @@
 * gayal-front sp bench: S-parameters at 2.4 GHz on every gain code, and the operating point.
-* Port 1 (50 ohm) drives RFIN through the off-chip gate coil Lg (11.3 nH, Q 30); port 2 (50 ohm)
-* loads RFOUT. Prints per code: s11_cK_db, gain_cK_db (S21), i_vdd_cK_ma, i_iref_cK_ua, p_cK_mw, and
+* Port 1 (50 ohm) drives RFIN through the off-chip gate coil Lg (Q 30); port 2 (50 ohm) loads RFOUT.
+* Prints per code: s11_cK_db, gain_cK_db (S21) at 2.4 GHz, s11_hi_cK_db and gain_hi_cK_db at the upper
+* band edge 2.4835 GHz, s11_band_db at both edges, i_vdd_cK_ma, i_iref_cK_ua, p_cK_mw, and
 * writes sp_codes.txt, from which benches/measure.py prints the judged figures (s11_db x8,
 * gain_c7_db, gain_step_db x7, gain_span_db, meets_s11_gain, power_c7_mw).
-* Power = VDD*(I_VDD + I_IREF), from the .op (R5).
+* Power = VDD*(I_VDD + I_IREF), from the .op.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .include bench_pins.sp
 .param vdd=1.2
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
@@ -28,6 +29,14 @@ foreach k 0 1 2 3 4 5 6 7
   echo i_vdd_c{$k}_ma = $&ivdd
   echo i_iref_c{$k}_ua = $&iiref
   echo p_c{$k}_mw = $&pw
+* the upper band edge first (ngspice 45 gave one point for sp lin 2 over the band); s11_band_db
+* at both edges is judged by the project's row s11_band
+  sp lin 1 2.4835e9 2.4835e9
+  let s11_hi = db(s_1_1)
+  let s21_hi = db(s_2_1)
+  echo s11_hi_c{$k}_db = $&s11_hi
+  echo gain_hi_c{$k}_db = $&s21_hi
+  echo s11_band_db = $&s11_hi
   sp lin 1 2.4e9 2.4e9
   let s11 = db(s_1_1)
   let s21 = db(s_2_1)
@@ -35,6 +44,7 @@ foreach k 0 1 2 3 4 5 6 7
   let s21v[$k] = s21
   echo s11_c{$k}_db = $&s11
   echo gain_c{$k}_db = $&s21
+  echo s11_band_db = $&s11
 end
 setplot new
 let code = vector(8)

@@ -1,13 +1,13 @@
 * gayal-front stability bench: S-parameters from 0.1 to 10 GHz at gain codes 0 and 7.
 * Port 1 drives RFIN through the off-chip Lg, port 2 loads RFOUT. Writes stab_c0.txt and stab_c7.txt
 * (frequency, real and imaginary parts of S11 S12 S21 S22); benches/measure.py prints the least
-* Edwards-Sinsky mu over the sweep (mu_min, once per code) and K and |Delta| at 0.1 and 10 GHz (R6).
+* Edwards-Sinsky mu over the sweep (mu_min, once per code) and K and |Delta| at 0.1 and 10 GHz.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .include bench_pins.sp
 .param vdd=1.2
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control

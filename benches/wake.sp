@@ -2,7 +2,7 @@
 * sequencer rtl/wake_seq.sv in Icarus through d_cosim) wakes three times, with a -40 dBm 2.4 GHz tone
 * on RFIN from 50 ohm through the off-chip Lg and RFOUT into 50 ohm:
 *  1. from sleep at code 7 (PD falls at t_w1);
-*  2. after a PD pulse of 12 ns (1290-1302 ns) that holds no rising CLK edge (R7), code 7;
+*  2. after a PD pulse of 12 ns (1290-1302 ns) that holds no rising CLK edge, code 7;
 *  3. after a longer sleep in which the code moves to 1: the aux bias recharges at one LSB (second
 *     review, case 1).
 * CLK (32 MHz), RST_N and PD are CMOS at {vdd} levels with 100 ps edges through 50 ohm (CLK) and
@@ -18,7 +18,7 @@
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.4e9)
 RS vs p1 50
-XLG p1 rfin coil l=11.3n q=30
+XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 clk rst_n gayal_front_ms
 RL rfout 0 50
 * CLK: 32 MHz, 100 ps edges; rising edges at 5 ns + k*31.25 ns.

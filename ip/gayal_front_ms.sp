@@ -28,7 +28,7 @@ ains [%vd(CLK VSS) %vd(RST_N VSS) %vd(PD VSS)] [d_clk d_rst_n d_pd] wake_in
 .model wake_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"] delay=300p)
 aseq [d_clk d_rst_n d_pd] [d_fc] wake_seq_cosim
 
-* FC to the macro: 0 V or vdd against VSS, the corner's supply (R9).
+* FC to the macro: 0 V or vdd against VSS, the corner's supply.
 * 80 ps edges: dfrbp_1 Q into a buffer input and wire (0.02-0.10 ns).
 * out_undef at vdd/2: an unknown fc shows as mid-rail and cannot pass for
 * either state. d_cosim starts its output at 0 in the operating point; the

@@ -48,14 +48,22 @@ XMpd nrp PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMcl2 VCAS PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * RF ground for the cascode gates, 8.0 pF (8 ohm at 2.4 GHz): with 2 pF the
 * cascode gates (about 0.5 pF of Cgs2 + Cgs4) coupled the branches and S11 at
-* code 7 rose from -14.7 to -11.9 dB (sp, tt; docs/failures). Its charge time from
+* code 7 rose from -14.7 to -11.9 dB (sp, tt; doc/failures). Its charge time from
 * the replica current sets the wake-up of VCAS, hence of I(M1) and VB3.
 XCc VCAS VSS cap_cmim w=73u l=73u
 
-* --- DAC reference leg: M1's finger style at VB1 -> 48 uA at tt from IDAC ---
-* Cascoded by an M2-style finger at VCAS, so Mnref's drain sits where M1's does
-* and the DAC reference tracks I(M1)/28 over VDD (42-52 uA over the corners;
-* uncascoded, its drain at VDD - Vsg(Mref) gave +31% at ff 85 C).
-XMnref nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMnrc IDAC VCAS nref VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* --- DAC reference leg: four fingers of M1's style at VB1 -> about 190 uA from IDAC ---
+* Cascoded by M2-style fingers at VCAS, so Mnref's drain sits where M1's does
+* and the DAC reference tracks I(M1)/7 over VDD (uncascoded, its drain at
+* VDD - Vsg(Mref) gave +31% at ff 85 C). Four single-finger devices drawn
+* interleaved with Mb1: the kit's mismatch model gives each device its own
+* length error, which dominates at l=0.13u.
+XMnrefa nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrefb nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrefc nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrefd nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrca IDAC VCAS nref VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrcb IDAC VCAS nref VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrcc IDAC VCAS nref VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMnrcd IDAC VCAS nref VSS sg13_lv_nmos w=5u l=0.13u ng=1
 .ends lna_bias

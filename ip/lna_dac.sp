@@ -1,5 +1,5 @@
 * lna_dac: 3-bit binary PMOS current DAC biasing the aux CS M3 through M5.
-* IDAC   reference diode node, sunk by the Mn_ref leg of lna_bias (48 uA at tt).
+* IDAC   reference diode node, sunk by the Mn_ref leg of lna_bias (about 190 uA at tt).
 * G2..G0 code bits (G0 = LSB), CMOS at VDD levels; PD high = sleep.
 * VB3    M5 diode, to M3's gate through RBA in lna_rf.
 * A unit is on only when its Gk is high and PD is low; off units have their
@@ -7,17 +7,17 @@
 * clamped to VSS, so no DC path remains.
 .subckt lna_dac IDAC G2 G1 G0 PD VB3 VDD VSS
 
-* --- PMOS reference diode: 16 unit fingers of 2u/1u (long L for matching) ---
-* 48 uA / 16 = 3 uA a finger (Vsg 0.49-0.59 V over corners); LSB = 5 fingers
-* = 15.3 uA into M5 at tt. M3 sits at VCAS - Vgs4, below M5's Vds, so
-* I(M3)/I(M5) is about 44.5, not 48: 0.62-0.85 mA a step, 4.74 mA at code 7 at tt.
-XMref IDAC IDAC VDD VDD sg13_lv_pmos w=32u l=1u ng=16
+* --- PMOS reference diode: 16 fingers of 8u/1u (long L for matching) ---
+* About 12 uA a finger (Vsg 0.49-0.59 V over corners); LSB = 5 fingers, about
+* 60 uA into M5 at tt. M3 sits at VCAS - Vgs4, below M5's Vds, so I(M3)/I(M5)
+* is about 11, not 12: 0.62-0.85 mA a step, about 4.7 mA at code 7 at tt.
+XMref IDAC IDAC VDD VDD sg13_lv_pmos w=128u l=1u ng=16
 
-* --- binary units (5, 10, 20 fingers of the same 2u/1u), drains summed into VB3 ---
+* --- binary units (5, 10, 20 fingers of the same 8u/1u), drains summed into VB3 ---
 * Vsd = VDD - Vgs5 >= 0.43 V at 1.08 V: saturated at ss 85 C and ss -40 C.
-XMu0 VB3 gu0 VDD VDD sg13_lv_pmos w=10u l=1u ng=5
-XMu1 VB3 gu1 VDD VDD sg13_lv_pmos w=20u l=1u ng=10
-XMu2 VB3 gu2 VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+XMu0 VB3 gu0 VDD VDD sg13_lv_pmos w=40u l=1u ng=5
+XMu1 VB3 gu1 VDD VDD sg13_lv_pmos w=80u l=1u ng=10
+XMu2 VB3 gu2 VDD VDD sg13_lv_pmos w=160u l=1u ng=20
 
 * --- PD: local inverter; reference gate pulled to VDD in sleep ---
 * Logic: NMOS at l=0.13u (this kit's lowest NMOS leakage), PMOS at l=0.3u
@@ -70,10 +70,20 @@ XMt2n gu2 en2 IDAC VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMt2p gu2 enb2 IDAC VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XMk2 gu2 en2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* --- M5: M3's density (5 um fingers); M3 (w=240u ng=48) / M5 = 48 ---
-XM5 VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+* --- M5: M3's density (5 um fingers); M3 (4 x 12 fingers) / M5 = 12 ---
+* Four single-finger devices, drawn interleaved: the kit's mismatch model draws one
+* length error per device, so one 5 um finger alone set about 9% sigma on I(M3).
+XM5a VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XM5b VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XM5c VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XM5d VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 * VB3 bypass 1.0 pF: RBA's far end at RF; C*Vgs5/I_LSB = 30-40 ns at code 1.
 XCb3 VB3 VSS cap_cmim w=26u l=26u
 * VB3 clamp in PD.
 XMcl3 VB3 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* Code-0 clamp: three NMOS in series on the inverted bits hold VB3 at VSS when no unit is on;
+* without it VB3 decayed through M5 in weak inversion and the gain crept for over 0.75 us.
+XMz2 VB3 gb2 z2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMz1 z2 gb1 z1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMz0 z1 gb0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 .ends lna_dac

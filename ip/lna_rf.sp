@@ -2,29 +2,44 @@
 * Main branch: C0 - g1 - M1 (inductively degenerated through SRC, Ls outside) - M2 cascode - D.
 * Aux branch: g1 - C_AUX - g3 - M3 (grounded source) - M4 cascode - D.
 * The match is Re(Zin) = wT1*Ls*(Cm/C_T)^2 with Cm = Cgs1 + Cex and the aux load a shunt
-* C_L = C_AUX*C3/(C_AUX + C3) on g1 (architecture, section 3); sizes were first set by hand from
-* those relations and then tuned by .sp runs at typical (see docs/failures and the README).
+* C_L = C_AUX*C3/(C_AUX + C3) on g1. Sizes were first set by hand from those relations, then tuned
+* by .sp runs, last on the extracted core over both band edges and the five corners (doc/failures).
 * Ports: RFIN (after the off-chip Lg), SRC (to Ls), D (to Ld and lna_out), VB1 and VB3 (DC bias from
 * lna_bias and lna_dac), VCAS (cascode gates), FC (high = fast-charge switch across RB closed).
 .subckt lna_rf RFIN SRC D VB1 VB3 VCAS FC VDD VSS
 * C0: DC block from the pad; 2.4 pF (40 um square MIM) is large against C_T (about 0.5 pF), so it
-* only trims the input resonance with Lg: chosen so that S11 at codes 0 and 7 are equal (about
-* -16 dB at tt), the match centred on the codes (R3).
+* only trims the input resonance with Lg, which centres the match in the band. Its bottom plate is
+* on g1 and adds about 35 fF there to the substrate (extracted).
 XC0 RFIN g1 cap_cmim w=40u l=40u
-* Cex: 79 fF gate-source extension, raises Cm so that Q_in = 1/(2*Rs*w0*C_T) stays near 1.3 (R3).
+* Cex: 79 fF gate-source extension, raises Cm so that Q_in = 1/(2*Rs*w0*C_T) stays near 1.3.
 XCex g1 SRC cap_cmim w=7.25u l=7.25u
 * M1: main common source, 28 fingers of 5 um at 1.4 mA (gm/Id about 13, fT about 20 GHz); 28x Mb1.
-XM1 d1 g1 SRC VSS sg13_lv_nmos w=140u l=0.13u ng=28
-* M2: cascode at M1's density, so the VCAS replica (lna_bias) puts M1's drain near its diode's Vds (R5).
-XM2 D VCAS d1 VSS sg13_lv_nmos w=140u l=0.13u ng=28
-* C_AUX: 348 fF couples g1 to the aux gate; small against C3 at code 7 so the code moves C_L
-* (and so S11) little (R3: about 300 fF); tuned for a 6-7 dB span with S11 centred on the codes.
-XCaux g1 g3 cap_cmim w=15.25u l=15.25u
-* M3: aux common source, 48 fingers of 5 um; 4.5-4.8 mA at code 7 puts it near inversion
-* coefficient 4 (gm/Id about 11, fT3 near 20 GHz; R4); mirrors M5 in lna_dac through RBA.
-XM3 d3 g3 VSS VSS sg13_lv_nmos w=240u l=0.13u ng=48
+* Four devices of 7 fingers, each with its own two-sided gate feed: the RF card adds 40 ohm of
+* gate resistance a device (rgo), so one 28-finger device read NF 3.1 dB and four read 2.1 dB (tt).
+XM1a d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM1b d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM1c d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM1d d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+* M2: cascode at M1's density, so the VCAS replica (lna_bias) puts M1's drain near its diode's Vds.
+XM2a D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM2b D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM2c D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+XM2d D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
+* C_AUX: about 275 fF couples g1 to the aux gate; small against C3 at code 7 so the code moves C_L
+* (and so S11) little. Set on the extracted core: at 348 fF, code 0 (M3 off) and codes 1-7 resonated
+* too far apart to hold both band edges at every corner; 275 fF costs 0.5 dB of gain at code 7.
+XCaux g1 g3 cap_cmim w=13.5u l=13.5u
+* M3: aux common source, 48 fingers of 5 um in four devices; 4.5-4.8 mA at code 7 puts it near
+* inversion coefficient 4 (gm/Id about 11, fT3 near 20 GHz); mirrors M5 in lna_dac through RBA.
+XM3a d3 g3 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM3b d3 g3 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM3c d3 g3 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM3d d3 g3 VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 * M4: cascode of M3 at M3's density (same replica argument).
-XM4 D VCAS d3 VSS sg13_lv_nmos w=240u l=0.13u ng=48
+XM4a D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM4b D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM4c D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+XM4d D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 * RB: 10 kohm rppd from the bypassed VB1 to g1; large against the input tank so its noise and
 * its load on g1 stay small; with about 4 pF on g1 it is the slow part of wake-up, hence FC.
 XRB VB1 g1 VSS rppd w=0.5u l=19u
@@ -37,9 +52,4 @@ XSP VB1 fcb g1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * Inverter for the PMOS side of the switch (minimum sizes).
 XIN fcb FC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIP fcb FC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* Estimated wire loads (estimates, not extracted; they go when the core is drawn and extracted).
-Cw_g1 g1 VSS 10f
-Cw_src SRC VSS 10f
-Cw_g3 g3 VSS 10f
-Cw_d D VSS 20f
 .ends lna_rf

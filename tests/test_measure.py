@@ -395,3 +395,55 @@ def test_stab_bad_input_fails(tmp_path, main):
     assert failed(main("stab", tmp_path))
     os.remove(tmp_path / "stab_c7.txt")
     assert failed(main("stab", tmp_path))
+
+
+# ---------------------------------------------------------------- code step
+def code_step_data(steps, t_stop, amp_src=0.01, seed=3):
+    """Non-uniform time steps; steps is a list of (t, code, final gain, excess d, tau): from t on
+    out = final/2*src*(1 + d*exp(-(t - t_step)/tau)), and the code is `code`."""
+    rng = np.random.default_rng(seed)
+    h = 1 / F0 / 20
+    t = np.cumsum(np.concatenate(([0.0], rng.uniform(0.5 * h, 1.5 * h, int(t_stop / h) + 10))))
+    t = t[t <= t_stop]
+    src = amp_src * np.sin(2 * np.pi * F0 * t)
+    amp = np.full_like(t, steps[0][2] / 2)
+    code = np.full_like(t, 7.0)
+    for t_step, k, g, d, tau in steps:
+        w = t >= t_step
+        amp[w] = g / 2 * (1 + d * np.exp(-(t[w] - t_step) / tau))
+        code[w] = k
+    return t, src, amp * amp_src * np.sin(2 * np.pi * F0 * t + 0.3), code
+
+
+def settle_time(d, tau, tol_db):
+    """x where 20*log10(1 + d*exp(-x/tau)) reaches +-tol_db."""
+    edge = 10 ** (tol_db / 20) - 1 if d > 0 else 1 - 10 ** (-tol_db / 20)
+    return tau * math.log(abs(d) / edge)
+
+
+def test_code_step_tails_both_ways(tmp_path):
+    """7 to 0 with a gain 3 dB high decaying at 60 ns, then 0 to 7 with a gain 50% low at 20 ns."""
+    g7, g0 = 10 ** (16 / 20), 10 ** (10 / 20)
+    d_down, d_up = 10 ** (3 / 20) - 1, -0.5
+    steps = [(0.0, 7, g7, 0.0, 1e-9), (0.1e-6, 0, g0, d_down, 60e-9), (0.6e-6, 7, g7, d_up, 20e-9)]
+    write(tmp_path / "codestep.txt", ["time", "src", "out", "code"], code_step_data(steps, 1.1e-6))
+    rc, figs, err = cli("codestep", tmp_path)
+    assert rc == 0 and err == "", err
+    assert [n for n, _ in figs] == ["settle_us", "settle_fine_us", "settle_fine_c7_c0_us", "gain_c0_db",
+                                    "settle_us", "settle_fine_us", "settle_fine_c0_c7_us", "gain_c7_db"]
+    d = figs
+    assert d[0][1] == pytest.approx(settle_time(d_down, 60e-9, 1.0) * 1e6, rel=0.03)
+    assert d[1][1] == pytest.approx(settle_time(d_down, 60e-9, 0.1) * 1e6, rel=0.03)
+    assert d[3][1] == pytest.approx(10.0, abs=0.02)
+    assert d[5][1] == pytest.approx(settle_time(d_up, 20e-9, 0.1) * 1e6, rel=0.03)
+    assert d[7][1] == pytest.approx(16.0, abs=0.02)
+
+
+def test_code_step_fails_without_a_step_or_a_settled_end(tmp_path, main):
+    t, src, out, code = code_step_data([(0.0, 7, 5.0, 0.0, 1e-9)], 0.5e-6)
+    write(tmp_path / "codestep.txt", ["time", "src", "out", "code"], (t, src, out, code))
+    assert "never changes" in failed(main("codestep", tmp_path))
+    # a tail that still falls by 0.9 dB over the last 100 ns of the window
+    t, src, out, code = code_step_data([(0.0, 7, 5.0, 0.0, 1e-9), (0.1e-6, 0, 3.0, 2.0, 300e-9)], 0.6e-6)
+    write(tmp_path / "codestep.txt", ["time", "src", "out", "code"], (t, src, out, code))
+    assert "outside 0.1 dB" in failed(main("codestep", tmp_path))

@@ -1,0 +1,41 @@
+* gayal-front code-step bench: the macro awake at code 7 takes a step to code 0 and back to 7, with a
+* -40 dBm 2.4 GHz tone on RFIN from 50 ohm through the off-chip Lg and RFOUT into 50 ohm. PD and FC are
+* held low (the bias is settled in the operating point); the code pins move with 100 ps edges through
+* 200 ohm. Writes codestep.txt (time, src, out, code); benches/measure.py prints, per step, settle_us
+* (within 1 dB), settle_fine_us (within 0.1 dB) and the gain at the window's end.
+.include ../ip/gayal_front.sp
+.include bench_supply.sp
+.param vdd=1.2
+* The window after the step to code 0 is 1 us long: the tail that the code-0 clamp removes lasted
+* over 0.75 us, and the final gain is read in the window's last 100 ns.
+.param t_down=0.1u t_up=1.1u
+* -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
+VS vs 0 dc 0 sin(0 6.325m 2.4e9)
+RS vs p1 50
+XLG p1 rfin coil l=10.8n q=30
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+RL rfout 0 50
+VPD pd 0 0
+VFC fc 0 0
+* all three bits fall at t_down and rise at t_up
+VG2 g2s 0 pwl(0 {vdd} {t_down} {vdd} {t_down+100p} 0 {t_up} 0 {t_up+100p} {vdd})
+RG2 g2s g2 200
+VG1 g1s 0 pwl(0 {vdd} {t_down} {vdd} {t_down+100p} 0 {t_up} 0 {t_up+100p} {vdd})
+RG1 g1s g1 200
+VG0 g0s 0 pwl(0 {vdd} {t_down} {vdd} {t_down+100p} 0 {t_up} 0 {t_up+100p} {vdd})
+RG0 g0s g0 200
+.save v(vs) v(rfout) v(g2) v(g1) v(g0) v(vdds)
+* Trapezoidal integration at reltol 1e-3, as in the wake bench (gear read the tone 0.4 dB low).
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+tran 20p 1.5u 0 20p
+let src = v(vs)
+let out = v(rfout)
+let half = v(vdds)/2
+let code = 4*(v(g2) gt half) + 2*(v(g1) gt half) + (v(g0) gt half)
+set wr_singlescale
+set wr_vecnames
+wrdata codestep.txt src out code
+.endc
+.end

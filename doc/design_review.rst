@@ -1,0 +1,121 @@
+gayal-front: design review table
+================================
+
+Each row is a fault found by a review, with its failing case, its severity, the fix (or the reason
+for none) and the bench or run that covers it. R1-R9 come from the review of the plan, S1-S3 from
+the review of the first circuit by reading, and L1-L5 from the review of the first landed design,
+which re-ran the project's decks from a clean clone. Benches are those of
+``signoff/gayal_front.toml`` and ``signoff/lna_core.toml``; "every corner" means the five corners of
+the specification table. Severity is serious where the case fails a binding row, moderate where it
+erodes a margin or a figure the datasheet promises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - serious
+     - ff_hot, PD high, CLK running: seven flops clocked in sleep draw about 6 uA against 2 uA, and
+       the 75th harmonic of 32 MHz is 2.400 GHz.
+     - The sequencer gates its own clock (latch and AND): flops see CLK only from the release of PD
+       or RST_N until FC opens.
+     - pd bench at every corner with CLK running (the sequencer's own current waits for its
+       gate-level netlist, pending ``pd_logic``); gated-clock edges in sleep in the logic bench
+       (pending ``logic``).
+   * - R2
+     - serious
+     - The aux load taken as part of Cgs: Re(Zin) near 18 ohm and S11 near -5 dB on every code.
+     - The aux load is a shunt C_L on g1; the sizes of lna_rf follow the shunt form.
+     - sp bench, s11_db on every code at every corner; the model's tests (pending ``model``).
+   * - R3
+     - moderate
+     - Q_in near 2 with a code-dependent C_L: span 4.1 dB at ss_hot, S11 -9.9 dB at ss_hot code 7.
+     - Q_in 1.2-1.5, C_AUX about 350 fF, match centred on the codes.
+     - sp bench at every corner: s11_db, gain_span_db; noise bench.
+   * - R4
+     - serious
+     - M3 in moderate inversion: C_L larger than C_T, and 0.6-1.4 uA of stack leakage at ff_hot.
+     - M3 near inversion coefficient 4 (240 um at about 4.7 mA).
+     - sp gain_step_db at every corner; pd bench prints the RF stacks' leakage.
+   * - R5
+     - moderate
+     - VCAS at VDD: I(M3) 30-40% high against its diode, power 9.5-10 mW.
+     - VCAS from a replica stack at M1 and M2 densities; power booked from the operating point.
+     - sp power_c7_mw at tt; branch currents per code at every corner.
+   * - R6
+     - serious
+     - A purely reactive output network puts mu at 1 at 0.1 and 10 GHz; a few fF of extracted
+       coupling takes it below 1.
+     - Damping in lna_out: a resistor in series with C2 and 1 kohm at RFOUT.
+     - stab bench at every corner, extracted.
+   * - R7
+     - serious
+     - A 20 ns PD pulse between clock edges, or PD mid-count, runs no count: wake-up exceeds 1 us.
+     - PD high or RST_N low sets both synchroniser flops and FC and clears the counter
+       asynchronously.
+     - wake bench (a 12 ns PD pulse) at every corner; tests/cases/wake_seq_cosim.sp under pytest;
+       logic bench (pending ``logic``).
+   * - R8
+     - moderate
+     - IREF's slew and three cycles of synchroniser latency left out of the wake budget; a count
+       from one corner's tau opens FC early at another.
+     - N_FC from the slowest corner with slew and latency included, one committed value.
+     - wake bench at every corner; the model's margin figure (pending ``model``).
+   * - R9
+     - moderate
+     - Logic pins at 1.2 V with VDD at 1.32 V leave PMOS gates 120 mV low, about 20 times their
+       off current at ff_hot.
+     - Bench logic levels and the bridges follow {vdd}.
+     - pd bench at ff_hot.
+   * - S1
+     - moderate
+     - Wake-up judged at code 7 alone; at code 1 VB3 recharges at one LSB.
+     - The wake bench's third wake-up is at code 1, judged by settle_us.
+     - wake bench at every corner.
+   * - S2
+     - moderate
+     - A reset pulse while active with CLK stopped leaves FC closed.
+     - Interface rule: CLK runs N_FC + 3 cycles after RST_N rises with PD low (rtl/wake_seq.sv,
+       README).
+     - logic bench case ``reset_from_active`` (pending).
+   * - S3
+     - moderate
+     - The power-down figure missed the reference current.
+     - idd_ua = I(VDD) + I(IREF pin), the vb1 clamp on the chip side of the PD break.
+     - pd bench at every corner.
+   * - L1
+     - serious
+     - M1-M4 on the kit's low-frequency card, with no gate resistance: with ``rfmode=1`` alone,
+       nf_c7_db 3.13 dB at tt and 3.73 dB at ff_hot against 1.59 and 1.91 dB.
+     - M1-M4 on the RF card, each as four devices with two-sided gate feed (the card's 40 ohm
+       offset is once a device): 2.06 dB at tt on the schematic.
+     - noise bench at every corner, extracted.
+   * - L2
+     - moderate
+     - The match sat at the lower band edge: code 7 S11 -11.9 dB at 2.4835 GHz (tt), -10.4 dB at
+       ss_cold.
+     - The sp bench prints S11 and S21 at both band edges on every code; the project's row
+       ``s11_band`` holds them to -10 dB; the match was re-centred (Lg).
+     - sp bench at every corner, extracted, row ``s11_band``.
+   * - L3
+     - moderate
+     - A code step 7 to 0 while awake: a 0.5 dB tail over more than 0.75 us as VB3 decays through
+       M5.
+     - A code-0 clamp holds VB3 at VSS when no unit is on.
+     - codestep bench at every corner, row ``code_settle``.
+   * - L4
+     - moderate
+     - mu_min 1.039-1.061 before extraction.
+     - 3 um of rsil in series with C2: mu_min 1.104 at tt on the schematic.
+     - stab bench at every corner, extracted.
+   * - L5
+     - moderate
+     - I(M3) at code 7 with about 9% sigma from single-device references.
+     - Mn_ref, its cascode and M5 as four single-finger devices interleaved with Mb1, with dummies
+       (the kit gives each device its own length error); DAC scaled four times.
+     - mismatch rows mc_yield and mc_monotonic at ss_hot, extracted.
