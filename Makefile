@@ -1,5 +1,5 @@
 # gayal-front: build, simulate and sign off.
-#   make layout the drawn core, build/gds/lna_core.gds
+#   make layout the drawn core, build/gds/lna_core.gds (make picture: its PNG in doc/)
 #   make sim    the whole macro at typical: per-code S11, S21, NF and power, and the wake-up, as a table
 #   make crossings  the short benches at the corner crossings beyond the signed-off corners (not in CI)
 #   make test   what CI runs: build from source, the measurement tests, signoff run on every
@@ -9,7 +9,7 @@ PY    := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build venv layout sim crossings test pytest signoff pending clean
+.PHONY: all build venv layout picture sim crossings test pytest signoff pending clean
 
 all: build
 
@@ -27,11 +27,15 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 # The drawn core, by klayout.db with the kit's PCells (one block a script, lna_core.py places them).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-build/gds/lna_core.gds: layout/lna_core.py layout/lna_rf.py layout/lna_bias.py layout/lna_dac.py
+build/gds/lna_core.gds: layout/lna_core.py layout/lna_rf.py layout/lna_bias.py layout/lna_dac.py layout/shapes.py
 	mkdir -p build/gds
 	klayout -zz -r layout/lna_core.py
 
 layout: build/gds/lna_core.gds
+
+# The layout picture of the datasheet (doc/lna_core_layout.png, generated, committed).
+picture: build/gds/lna_core.gds
+	klayout -zz -r layout/snapshot.py
 
 build: venv build/wake_seq.vvp layout
 

@@ -25,11 +25,11 @@ RG1 g1s g1 200
 VG0 g0s 0 pwl(0 {vdd} {t_down} {vdd} {t_down+100p} 0 {t_up} 0 {t_up+100p} {vdd})
 RG0 g0s g0 200
 .save v(vs) v(rfout) v(g2) v(g1) v(g0) v(vdds)
-* Trapezoidal integration at reltol 1e-3, as in the wake bench (gear read the tone 0.4 dB low).
-.options method=trap reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with KLU, as in the wake decks (bench_wake.sp).
+.options method=trap reltol=1e-3 klu
 .control
 set num_threads=1
-tran 20p 1.5u 0 20p
+tran 40p 1.5u 0 40p
 let src = v(vs)
 let out = v(rfout)
 let half = v(vdds)/2

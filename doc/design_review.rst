@@ -93,29 +93,34 @@ erodes a margin or a figure the datasheet promises.
      - M1-M4 on the kit's low-frequency card, with no gate resistance: with ``rfmode=1`` alone,
        nf_c7_db 3.13 dB at tt and 3.73 dB at ff_hot against 1.59 and 1.91 dB.
      - M1-M4 on the RF card, each as four devices with two-sided gate feed (the card's 40 ohm
-       offset is once a device): 2.06 dB at tt on the schematic.
+       offset is once a device): 2.06 dB at tt on the schematic; extracted, where signoff simulates
+       each finger as its own device, 1.31-2.01 dB over the five corners.
      - noise bench at every corner, extracted.
    * - L2
      - moderate
      - The match sat at the lower band edge: code 7 S11 -11.9 dB at 2.4835 GHz (tt), -10.4 dB at
        ss_cold.
      - The sp bench prints S11 and S21 at both band edges on every code; the project's row
-       ``s11_band`` holds them to -10 dB; the match was re-centred (Lg).
+       ``s11_band`` holds them to -10 dB. Re-centred on the extracted core: C_AUX 348 to 275 fF,
+       Lg 11.3 to 10.8 nH; worst band-edge S11 -12.9 dB (ff_hot), -15.6 dB at tt.
      - sp bench at every corner, extracted, row ``s11_band``.
    * - L3
      - moderate
      - A code step 7 to 0 while awake: a 0.5 dB tail over more than 0.75 us as VB3 decays through
        M5.
-     - A code-0 clamp holds VB3 at VSS when no unit is on.
+     - A code-0 clamp holds VB3 at VSS when no unit is on: 0.06-0.15 us to within 0.1 dB
+       over the corners, extracted.
      - codestep bench at every corner, row ``code_settle``.
    * - L4
      - moderate
      - mu_min 1.039-1.061 before extraction.
-     - 3 um of rsil in series with C2: mu_min 1.104 at tt on the schematic.
+     - 3 um of rsil in series with C2: mu_min 1.104 at tt on the schematic, 1.064-1.096 over
+       the corners extracted.
      - stab bench at every corner, extracted.
    * - L5
      - moderate
      - I(M3) at code 7 with about 9% sigma from single-device references.
      - Mn_ref, its cascode and M5 as four single-finger devices interleaved with Mb1, with dummies
-       (the kit gives each device its own length error); DAC scaled four times.
+       (the kit gives each device its own length error); DAC scaled four times. Extracted, 40
+       samples at ss_hot: 5.7% sigma of the aux current, 40 of 40 meet S11 and gain.
      - mismatch rows mc_yield and mc_monotonic at ss_hot, extracted.

@@ -4,8 +4,8 @@
 * VCAS  cascode gate of M2 and M4: Vgs1 + Vgs2 of a replica at M1/M2 density.
 * PD    high = sleep; PDB its complement (kit inverter in the parent).
 * IDAC  reference current sunk from the DAC's PMOS reference diode.
-* Bias + replica + DAC reference draw about 215 uA with the 50 uA of IREF at tt
-* (lna_dac adds 15 uA a code step). In PD: IREF path open, VB1 and VCAS at VSS,
+* Bias + replica + DAC reference draw about 360 uA with the 50 uA of IREF at tt
+* (lna_dac adds about 60 uA a code step). In PD: IREF path open, VB1 and VCAS at VSS,
 * replica feed off; no DC path remains. Nothing here is self-biased: every
 * current derives from IREF, so there is no start-up state to resolve.
 .subckt lna_bias IREF VB1 VCAS PD PDB IDAC VDD VSS

@@ -77,7 +77,7 @@ XM5a VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XM5b VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XM5c VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XM5d VB3 VB3 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* VB3 bypass 1.0 pF: RBA's far end at RF; C*Vgs5/I_LSB = 30-40 ns at code 1.
+* VB3 bypass 1.0 pF: RBA's far end at RF; C*Vgs5/I_LSB is about 10 ns at code 1.
 XCb3 VB3 VSS cap_cmim w=26u l=26u
 * VB3 clamp in PD.
 XMcl3 VB3 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

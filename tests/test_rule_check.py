@@ -128,3 +128,10 @@ def test_two_top_cells(tmp_path):
     assert counts(path, "--top", "TOP") == (0, 1)
     assert counts(path, "--top", "OTHER") == (0, 0)
     assert "no cell" in refused(path, "--top", "ABSENT")
+
+
+def test_drawn_core():
+    """The built core itself (make layout): signoff cannot run this measurement as a row, so it stands here."""
+    path = os.path.join(HERE, "..", "build", "gds", "lna_core.gds")
+    assert os.path.isfile(path), "build/gds/lna_core.gds is missing: run make layout first"
+    assert counts(path, "--top", "lna_core") == (0, 0)

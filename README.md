@@ -4,100 +4,131 @@ gayal-front is a power-scalable 2.4 GHz low-noise amplifier macro for the receiv
 in IHP SG13G2 with its 1.2 V sg13_lv MOS (1.08 to 1.32 V, -40 to 85 C). An inductively degenerated
 main cascode holds the input match at one fixed bias, while an auxiliary grounded-source cascode, fed
 from the same gate through a small C_AUX and biased by a 3-bit PMOS current DAC, scales the gain with
-its current over eight codes. In power-down (PD high) it draws 0.33 uA at the fast, 1.32 V, 85 C corner
-(schematic, the sequencer's own current left out), and a SystemVerilog sequencer, run inside ngspice
-through d_cosim, fast-charges the bias on wake-up.
+its current over eight codes. In power-down (PD high) it draws 0.37 uA at the fast, 1.32 V, 85 C corner
+(extracted core, the sequencer's own current left out), and a SystemVerilog sequencer, run inside
+ngspice through d_cosim, fast-charges the bias on wake-up. The core is drawn (353.5 x 140 um,
+0.049 mm^2) and every bench runs on its extracted netlist.
 
 ```
-            off-chip                 lna_core (to be drawn)                        on-chip, lumped
- 50 ohm --[Lg 11.3 nH, Q30]-- RFIN --|C0|-- g1 --+-- M1 --- M2 --+
+            off-chip                 lna_core (drawn, extracted)                   on-chip, lumped
+ 50 ohm --[Lg 10.8 nH, Q30]-- RFIN --|C0|-- g1 --+-- M1 --- M2 --+
                                                  |   |src          +-- D --[Ld 4.39 nH, Q10]-- VDD
-                                                 | [Ls 2.05 nH]    |   +-- lna_out: C1 series, C2 + 1.3 ohm shunt,
+                                                 | [Ls 2.05 nH]    |   +-- lna_out: C1 series, C2 + rsil shunt,
                                                  +--|C_AUX|-- g3 -- M3 --- M4 --+       1 kohm shunt -- RFOUT -- 50 ohm
  bias: IREF --(PD break)-- Mb1 diode -- vb1 (CN) --[RB 10k, FC switch across]-- g1
-       vb1 -- Mn_ref (cascoded) -- PMOS DAC 1x 2x 4x (G2..G0, unused gates at VDD) -- M5 diode -- vb3 --[RBA 10k]-- g3
-       VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD
+       vb1 -- Mn_ref x4 (cascoded) -- PMOS DAC 1x 2x 4x (G2..G0, unused gates at VDD) -- M5 x4 diode -- vb3 --[RBA 10k]-- g3
+       VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD; vb3 clamped in PD and at code 0
  logic: CLK, RST_N, PD --> wake_seq (gated clock; Icarus in ngspice via d_cosim) --> FC
 ```
 
+![layout of lna_core](doc/lna_core_layout.png)
+
+The layout (picture above, `make picture`) puts the main and auxiliary branches side by side on the
+left, each as four RF devices with their cascodes above, C_AUX between them, a substrate guard ring
+around each stack, and C0 at the RFIN edge. The bias block (with its 8 pF VCAS bypass) and the DAC,
+whose PMOS reference and units sit in a common-centroid array with dummies, are to the right.
+
 ## Results
 
-All figures below come from one run, `signoff run signoff/gayal_front.toml` (whole, 5.0 minutes on
-8 cores, 2026-12-23, after the noise bench fix of docs/failures), on the **schematic**: every block in transistors with the kit's junction areas and
-estimated wire loads (plain capacitors marked as estimates in ip/lna_rf.sp and ip/lna_out.sp), the
-coils as lumped series L-R models, the sequencer in Icarus through d_cosim. Nothing is drawn or
-extracted yet, and no model exists yet. The run ended SIGNOFF OPEN: every row built is met at every
-corner; the rows of the model, the logic bench and the flow are not built (see `signoff/pending`).
+The extracted figures below come from one run, `signoff run signoff/gayal_front.toml` (whole, 30.0
+minutes on 8 cores, 2026-12-24). The core lna_core is simulated as Magic extracted it from
+build/gds/lna_core.gds (capacitance only, every RF finger as its own device on the kit's RF card);
+lna_out stays schematic and the coils are lumped series L-R models. The schematic figures beside them
+are of the same netlists run with `signoff sim ... --schematic` (no wire estimates), one bench and
+corner at a time, on the same day; the match is centred on the extracted core, not on the schematic.
+The run ended SIGNOFF OPEN: every row built is met at every corner; the rows of the model, the logic
+bench and the flow are not built (see `signoff/pending`).
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S11, worst of the 8 codes (dB) | <= -10 | -15.9 | -13.8 | -13.6 | -13.6 | -14.7 |
-| gain at code 7, S21 (dB) | >= 10 | 17.0 | 16.2 | 16.7 | 16.7 | 17.3 |
-| least gain step (dB) | >= 0.2 | 0.41 | 0.40 | 0.41 | 0.38 | 0.40 |
-| gain span, code 0 to 7 (dB) | >= 5 | 6.33 | 6.12 | 6.13 | 6.31 | 6.35 |
-| NF at code 7, .noise, 290 K source (dB) | <= 4.5 | 1.59 | 1.83 | 1.26 | 1.91 | 1.32 |
-| wake-up to within 1 dB, worst of 3 wake-ups (us) | <= 1 | 0.16 | 0.17 | 0.20 | 0.25 | 0.25 |
-| power-down current, VDD + IREF pin (uA) | <= 2 (ff_hot) | 0.006 | 0.010 | 0.0001 | 0.33 | 0.004 |
-| settled tone gain at code 7 after wake-up (dB) | >= 10 | 16.9 | 16.1 | 16.6 | 16.7 | 17.2 |
-| least mu, 0.1-10 GHz, codes 0 and 7 | >= 1 | 1.046 | 1.052 | 1.039 | 1.052 | 1.041 |
-| power at code 7 (mW) | <= 10 (tt) | 7.59 | | | | |
-| IIP3 at code 7, two tones at -35 dBm (dBm, stretch) | >= -12 (tt) | -1.4 | | | | |
-| S11 at tt, worst code (dB, stretch) | <= -13 | -15.9 | | | | |
+| S11, worst of the 8 codes (dB), extracted | <= -10 | -15.6 | -16.4 | -17.1 | -12.9 | -14.3 |
+| the same, schematic | | -11.6 | -12.8 | -13.5 | -10.2 | -10.8 |
+| S11 at both band edges, worst code (dB, project row), extracted | <= -10 | -15.6 | -13.4 | -13.2 | -12.9 | -14.3 |
+| gain at code 7, S21 (dB), extracted | >= 10 | 16.9 | 16.1 | 16.7 | 16.6 | 17.2 |
+| the same, schematic | | 15.9 | 15.2 | 15.9 | 15.6 | 16.2 |
+| least gain step (dB), extracted | >= 0.2 | 0.40 | 0.38 | 0.40 | 0.36 | 0.39 |
+| gain span, code 0 to 7 (dB), extracted | >= 5 | 6.34 | 6.24 | 6.24 | 6.12 | 6.20 |
+| the same, schematic | | 5.95 | 5.83 | 5.87 | 5.81 | 5.89 |
+| NF at code 7, .noise, 290 K source (dB), extracted | <= 4.5 | 1.65 | 1.89 | 1.31 | 2.01 | 1.40 |
+| the same, schematic | | 2.15 | 2.40 | 1.67 | 2.63 | 1.86 |
+| wake-up from a long sleep to within 1 dB (us), extracted | <= 1 | 0.25 | 0.15 | 0.18 | 0.25 | 0.25 |
+| wake-up after a 12 ns PD pulse, worst of 2 (us, project row), extracted | <= 1 | 0.25 | 0.15 | 0.18 | 0.25 | 0.25 |
+| wake-up at code 1 (us, project row), extracted | <= 1 | 0.14 | 0.14 | 0.17 | 0.25 | 0.25 |
+| settled tone gain at code 7 after wake-up (dB), extracted | >= 10 | 16.8 | 16.0 | 16.6 | 16.6 | 17.2 |
+| code step 7 to 0 and 0 to 7 awake, to 0.1 dB (us, project row), extracted | <= 0.5 | 0.11 | 0.14 | 0.15 | 0.09 | 0.09 |
+| power-down current, VDD + IREF pin (uA), extracted | <= 2 (ff_hot) | 0.006 | 0.013 | 0.0001 | 0.37 | 0.003 |
+| least mu, 0.1-10 GHz, codes 0 and 7, extracted | >= 1 | 1.085 | 1.096 | 1.075 | 1.090 | 1.064 |
+| the same, schematic | | 1.10 | 1.10 | 1.09 | 1.11 | 1.08 |
+| power at code 7 (mW), extracted | <= 10 (tt) | 8.14 | | | | |
+| IIP3 at code 7, two tones at -35 dBm (dBm, stretch), extracted | >= -12 (tt) | -2.2 | | | | |
+| S11 at tt, worst code (dB, stretch), extracted | <= -13 | -15.6 | | | | |
 
-Mismatch (ss_hot, 40 fixed seeds, schematic, same run): 40 of 40 samples meet S11 and the code-7 gain
-(meets_s11_gain mean 1.00 against 0.95); every step of every sample is positive, the least 0.37 dB.
+Mismatch (ss_hot, 40 fixed seeds, extracted, same run): 40 of 40 samples meet S11 and the code-7 gain
+(meets_s11_gain mean 1.00 against 0.95); every step of every sample is positive, the least 0.36 dB.
+In a separate `signoff sim ... sp --corner ss_hot --samples 40` on the extracted core, the code-7 aux
+supply current had a sigma of 5.7% of its mean, and the main branch's 5.9%.
 
-Two further runs, recorded here because they decided settings: in the first 0.5 us of an earlier
-timeline of the wake bench at tt (PD released at 0.3 us; read at 0.49 us, before FC opened) the tone
-gain read 15.88 dB with gear integration at reltol 1e-4, 15.50 dB with gear at 1e-3 and 15.87 dB with
-trapezoidal integration at 1e-3 (scratch copies of the deck, schematic; the wake bench now uses the
-last). The whole of that earlier deck (5.3 us, gear, 1e-4) took 18 minutes at tt and gave 16.84 dB and
-settling times of 0.13-0.16 us, against 16.88 dB and 0.13-0.16 us from the trapezoidal run above. The IIP3 bench at tt, repeated with tones of -45 and -25 dBm in a scratch copy, gave -1.7 and
-+1.8 dBm: the -35 dBm figure lies within 0.3 dB of the small-signal one, and -25 dBm is past it.
+`signoff run signoff/lna_core.toml` (whole, 56 s, same day): DRC has no violation, LVS matches (101
+devices, 11 ports), S11 on every code with the coils and lna_out around the extracted core is met at
+every corner (worst -12.9 dB at ff_hot), and the planted layout fault is caught by LVS. The project's
+own measurement of LU.b and the wide-metal spacing (layout/rule_check.py) finds 0 and 0 on the built
+core; signoff refuses it as a row (see `signoff/pending`), so a pytest case stands in.
 
-The per-code table at tt is what `make sim` prints (schematic; its own runs of the sp, noise and wake
-benches at tt):
+The per-code table at tt is what `make sim` prints (its own runs of the sp, noise and wake benches at
+tt, the core extracted, same day):
 
 ```
-gayal-front at tt (1.2 V, 27 C), schematic with estimated wire loads; runs of `make sim`
+gayal-front at tt (1.2 V, 27 C), the core extracted, lna_out schematic; runs of `make sim`
 code   S11 dB   S21 dB   NF dB    P mW
-   0   -16.05    10.63    1.61    1.83
-   1   -24.25    13.01    1.67    2.86
-   2   -20.53    14.08    1.66    3.70
-   3   -18.81    14.88    1.65    4.51
-   4   -17.74    15.53    1.63    5.29
-   5   -16.98    16.08    1.61    6.07
-   6   -16.38    16.55    1.60    6.83
-   7   -15.90    16.96    1.59    7.59
-wake-up (from PD release to within 1 dB), per wake-up in the run: 0.142 us, 0.130 us, 0.159 us
-settled gain at code 7 after wake-up: 16.88 dB, 16.88 dB
-settled gain at code 1 after wake-up: 12.96 dB
+   0   -15.63    10.58    1.61    2.00
+   1   -21.69    13.21    1.67    3.09
+   2   -20.83    14.19    1.69    3.98
+   3   -20.05    14.93    1.69    4.84
+   4   -19.42    15.54    1.68    5.68
+   5   -18.91    16.07    1.67    6.51
+   6   -18.48    16.52    1.66    7.33
+   7   -18.12    16.91    1.65    8.14
+wake-up (from PD release to within 1 dB), per wake-up in the run: 0.249 us
+settled gain at code 7 after wake-up: 16.83 dB
 ```
 
+The corner crossings beyond the five signed-off corners are in doc/corner_crossings.rst (`make
+crossings`, extracted): every row is met at all six.
 
 ## Commands
 
 - `make sim`: the whole macro at typical (tt, 1.2 V, 27 C): S11, S21, NF and power per gain code, and
-  the wake-up, as a table (schematic netlists).
+  the wake-up, as a table (the core extracted).
+- `make layout`: draws the core, build/gds/lna_core.gds, with the kit's PCells (`klayout -zz -r
+  layout/lna_core.py`); `make picture` renders doc/lna_core_layout.png from it.
+- `make crossings`: the short benches at six corner crossings beyond the signed-off corners (not in CI).
 - `make test`: what CI runs (`.ci/run` installs the Python packages into `.venv` and calls it): builds
-  everything from source (the sequencer's `.vvp` for d_cosim), runs the measurement tests, runs
-  `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`.
+  everything from source (the sequencer's `.vvp` for d_cosim, the core's GDS), runs the measurement and
+  layout-check tests, runs `signoff run` whole on every configuration in `signoff/`, and prints
+  `signoff/pending`.
 
 The project needs the `signoff` command (the project's sign-off tool; `signoff help`), ngspice 45 with
-XSPICE and its Icarus bridge, Icarus Verilog 13, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
-that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list, `signoff/pending`, which CI prints. Nothing here is signed off yet.
+XSPICE and its Icarus bridge, Icarus Verilog 13, KLayout, Magic and Netgen, and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run that ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which CI prints. Nothing here is
+signed off yet.
 
 ## Layout of the tree
 
 | folder | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: lna_rf, lna_bias, lna_dac, lna_out (the leaf blocks), lna_core, gayal_front, gayal_front_ms (parents), coils (lumped coil model) |
+| ip/ | one block a file, hand-written SPICE: lna_rf, lna_bias, lna_dac (drawn as lna_core), lna_out, lna_core, gayal_front, gayal_front_ms (parents), coils (lumped coil model) |
+| layout/ | klayout.db scripts, one a block (lna_rf, lna_bias, lna_dac) and lna_core.py, which places and wires them; rule_check.py (LU.b and wide-metal spacing); snapshot.py (the picture) |
 | rtl/ | wake_seq.sv, the wake-up sequencer |
-| benches/ | the ngspice decks (sp, noise, stab, wake, pd, iip3), their fixtures, measure.py (the figures computed in code) and sim_table.py (the table of `make sim`) |
-| signoff/ | gayal_front.toml (the configuration), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
-| tests/ | test_measure.py and test_wake_seq_cosim.py (pytest), cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
-| docs/ | review.md (the review table), failures/ (a note for each design failure met) |
+| benches/ | the ngspice decks (sp, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3), their fixtures, crossings.toml, measure.py (the figures computed in code) and sim_table.py (the table of `make sim`) |
+| signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
+| tests/ | pytest: test_measure.py, test_rule_check.py, test_wake_seq_cosim.py; cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
+| doc/ | design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout picture |
+
+Two planted faults are built: Ls typed a decade too large in the macro top (caught by the S11 row)
+and a drain line of the DAC array drawn one unit short (caught by LVS). The first circuit fault had
+been C_AUX a decade too large; with the core drawn, that slip is a layout change, which LVS or DRC
+would catch before any figure, so the circuit fault moved to the schematic macro top.
 
 ## Interface
 
@@ -111,6 +142,6 @@ runs the count again). Gain codes are static pins, changed only while settled.
 
 Listed with reasons in `signoff/pending`: the Python model and the model_gain row, the sequencer's
 self-checking bench and reset test (with the second review's reset-from-active case), the stock
-OpenROAD flow of the sequencer, the drawn and extracted core, three of the four planted faults, and
-the sequencer's own current in the power-down figure. The coils are lumped L-R models with the
-specified Q at 2.4 GHz only (what that leaves out is written in ip/coils.sp).
+OpenROAD flow of the sequencer, two of the four planted faults, the sequencer's own current in the
+power-down figure, and the two layout-measurement rows that signoff cannot run. The coils are lumped
+L-R models with the specified Q at 2.4 GHz only (what that leaves out is written in ip/coils.sp).
