@@ -58,14 +58,15 @@ erodes a margin or a figure the datasheet promises.
      - A 20 ns PD pulse between clock edges, or PD mid-count, runs no count: wake-up exceeds 1 us.
      - PD high or RST_N low sets both synchroniser flops and FC and clears the counter
        asynchronously.
-     - wake bench (a 12 ns PD pulse) at every corner; tests/cases/wake_seq_cosim.sp under pytest;
-       logic bench (pending ``logic``).
+     - wake_pulse bench (a 12 ns PD pulse while awake) at every corner, row ``wake_pulse_settle``;
+       tests/cases/wake_seq_cosim.sp under pytest; logic bench (pending ``logic``).
    * - R8
      - moderate
      - IREF's slew and three cycles of synchroniser latency left out of the wake budget; a count
        from one corner's tau opens FC early at another.
      - N_FC from the slowest corner with slew and latency included, one committed value.
-     - wake bench at every corner; the model's margin figure (pending ``model``).
+     - wake, wake_pulse and wake_code1 benches at every corner; the model's margin figure (pending
+       ``model``).
    * - R9
      - moderate
      - Logic pins at 1.2 V with VDD at 1.32 V leave PMOS gates 120 mV low, about 20 times their
@@ -75,8 +76,9 @@ erodes a margin or a figure the datasheet promises.
    * - S1
      - moderate
      - Wake-up judged at code 7 alone; at code 1 VB3 recharges at one LSB.
-     - The wake bench's third wake-up is at code 1, judged by settle_us.
-     - wake bench at every corner.
+     - A wake-up at code 1 after a long sleep (the wake_code1 deck), judged at the limit of
+       wake_settle.
+     - wake_code1 bench at every corner, row ``wake_code1_settle``.
    * - S2
      - moderate
      - A reset pulse while active with CLK stopped leaves FC closed.
