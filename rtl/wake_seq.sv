@@ -20,11 +20,10 @@
 // for at least N_FC + 3 cycles; a reset while active restarts the count, as
 // sleep does.
 module wake_seq #(
-    // N_FC = ceil((C*Vb1/IREF + 5*tau) / T_CLK) at the slowest corner,
-    // T_CLK = 31.25 ns (32 MHz). Hand figures: 6.5 pF * 0.6 V / 50 uA = 78 ns
-    // of slew, plus 5 tau of about 10 ns = about 130 ns -> 5 cycles; 6 taken
-    // for margin. The model sets the committed value later from block
-    // simulations.
+    // From the model (model/n_fc.txt, make nfc): VB1 and VB3 settle within
+    // 2 mV 196 ns after the release at ss_cold, the slowest corner, and fc
+    // opens no earlier than N_FC + 1 periods of 31.25 ns after it (a release
+    // just before a rising edge), so N_FC = 6 leaves 22 ns.
     parameter int N_FC = 6
 ) (
     input  logic clk,    // 32 MHz from the bench; may stop in sleep

@@ -1,0 +1,74 @@
+"""The command bench "model": block simulations at signoff's corner, the parameter file, the model's
+figures per code, and its gain against the transistors' own S21 (gain_err_db, once a code).
+
+    python3 -m model.bench      (from the project root, with signoff's SIGNOFF_* variables set)
+"""
+import math
+import os
+import re
+import sys
+
+from model import blocks, extract, lna, parameters
+
+T_CLK = 31.25e-9
+
+
+def rtl_n_fc(path=os.path.join(blocks.ROOT, "rtl", "wake_seq.sv")):
+    """N_FC as rtl/wake_seq.sv sets it."""
+    with open(path) as f:
+        m = re.search(r"parameter\s+int\s+N_FC\s*=\s*(\d+)", f.read())
+    if not m:
+        raise parameters.ParameterError(f"{path}: no 'parameter int N_FC = ...'")
+    return int(m.group(1))
+
+
+def n_fc_needed(t_settle):
+    """Cycles of FC that cover t_settle: FC opens N_FC + 1 cycles after the release at the worst clock
+    phase (a release just before a rising edge), so (N_FC + 1)*T_CLK >= t_settle."""
+    return max(1, math.ceil(t_settle / T_CLK) - 1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise parameters.ParameterError(f"not run by signoff: {' '.join(missing)} unset")
+    return {n: os.environ[n] for n in names}
+
+
+def main():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    temp_c = float(env["SIGNOFF_TEMP"])
+    found, transistors = extract.extract(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
+                                         env["SIGNOFF_CORNER"], temp_c)
+    path = os.path.join(folder, "parameters.json")
+    parameters.save(found, path)
+    model = parameters.load(path)
+    rows = lna.figures(model)
+    settle = blocks.settle_run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
+
+    out = []
+    for k, (row, tr) in enumerate(zip(rows, transistors)):
+        out += [f"model_gain_c{k}_db = {row['s21_db']:.3f}", f"transistor_gain_c{k}_db = {tr['s21_db']:.3f}",
+                f"gain_err_db = {abs(row['s21_db'] - tr['s21_db']):.3f}",
+                f"model_s11_c{k}_db = {row['s11_db']:.2f}", f"transistor_s11_c{k}_db = {tr['s11_db']:.2f}",
+                f"model_nf_c{k}_db = {row['nf_db']:.2f}", f"model_iip3_c{k}_dbm = {row['iip3_dbm']:.2f}"]
+    w = 2 * math.pi * model["f0_hz"]
+    condition = lna.c_aux_condition(w, model["circuit"], model["codes"], model["f0_hz"])
+    out += [f"c_aux_over_c3 = {condition['c_aux_over_c3']:.3f}",
+            f"c_load_swing = {condition['c_load_swing']:.3f}"]
+    t_settle = max(settle.values())
+    n_fc = rtl_n_fc()
+    out += [f"settle_vb1_ns = {settle['vb1'] * 1e9:.1f}", f"settle_vb3_ns = {settle['vb3'] * 1e9:.1f}",
+            f"n_fc_needed = {n_fc_needed(t_settle)}", f"n_fc = {n_fc}",
+            f"nfc_margin_ns = {((n_fc + 1) * T_CLK - t_settle) * 1e9:.1f}"]
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationError, parameters.ParameterError, extract.netlist.NetlistError, OSError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        sys.exit(1)

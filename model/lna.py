@@ -1,0 +1,252 @@
+"""The auxiliary-branch LNA in closed form: the input impedance with the aux branch as a shunt on the
+gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm, the noise figure,
+and IIP3 by derivative superposition. Every function takes the angular frequency w, the circuit
+values c and the device values of one gain code d (as model/parameters.py lists them)."""
+import math
+
+import numpy as np
+
+K_BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RS = 50.0
+
+
+# Passive branches
+
+def coil(w, l, q, f0):
+    """Series L and R, the R set for quality factor q at f0 (ip/coils.sp)."""
+    return 2 * math.pi * f0 * l / q + 1j * w * l
+
+
+def capacitor(w, farad):
+    return 1 / (1j * w * farad)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def source_impedance(w, c, f0):
+    """Ls with the wiring capacitance of SRC."""
+    return parallel(coil(w, c["ls"], c["q_ls"], f0), capacitor(w, c["c_src"]))
+
+
+def output_network(w, c):
+    """lna_out into the 50 ohm load: (impedance at D into C1, voltage ratio RFOUT/D)."""
+    z_rfout = parallel(RS, c["r_shunt"], capacitor(w, c["c_out"]), c["r2"] + capacitor(w, c["c2"]))
+    z_d = capacitor(w, c["c1"]) + z_rfout
+    return z_d, z_rfout / z_d
+
+
+# Cascode nodes
+
+def cascode_node(w, lower, cascode, c_node):
+    """Admittance at the drain of a common-source device and the share of its drain current that the
+    cascode carries on to D."""
+    y_node = lower["gds"] + 1j * w * lower["cdd"] + cascode["gs"] + 1j * w * cascode["cs"] + 1j * w * c_node
+    return y_node, (cascode["gt"] + 1j * w * cascode["ct"]) / y_node
+
+
+# Input match, equation (1) in its parallel form
+
+def main_branch_impedance(w, c, d, f0):
+    """Into g1 through the degenerated M1: Z = rg + (1 + gm*Zs)/(jw*Cm) + Zs, whose real part is
+    gm*Ls/Cm = wT*Ls with Cm = Cgs1 + Cex."""
+    m1 = d["m1"]
+    cm = m1["cgs"] + c["cex"] + c["c_g1_src"]
+    zs = source_impedance(w, c, f0)
+    return m1["rg"] + (1 + m1["gm"] * zs) / (1j * w * cm) + zs, cm
+
+
+def aux_gate_admittance(w, c, d, miller3):
+    """C3: what C_AUX sees at g3, M3's gate-drain capacitance multiplied by 1 - v(d3)/v(g3)."""
+    m3 = d["m3"]
+    return 1j * w * (m3["cgs"] + m3["cgb"] + c["c_g3"]) + 1j * w * m3["cgd"] * miller3
+
+
+def aux_shunt(w, c, d, miller3):
+    """The aux branch as one shunt on g1: C_AUX in series with C3, so C_L = C_AUX*C3/(C_AUX + C3)."""
+    c_aux = c["c_aux"] + c["c_g1_g3"]
+    return 1 / (capacitor(w, c_aux) + 1 / aux_gate_admittance(w, c, d, miller3))
+
+
+def gate_shunt(w, c, d, miller1, miller3):
+    """Everything on g1 besides the main branch: the aux shunt, RB, wiring and M1's gate-bulk and
+    Miller-multiplied gate-drain capacitance."""
+    m1 = d["m1"]
+    return (1j * w * (c["c_g1"] + m1["cgb"]) + 1j * w * m1["cgd"] * miller1 + 1 / c["rb"]
+            + aux_shunt(w, c, d, miller3))
+
+
+def cascode_output(w, lower, cascode, c_node):
+    """Admittance into a cascode's drain with the node below it loaded by the lower device:
+    y_dd - y_ds*y_sd/y_node, far below the cascode's own gds."""
+    y_node, _ = cascode_node(w, lower, cascode, c_node)
+    y_ds_y_sd = (cascode["gt"] + 1j * w * cascode["ct"]) * (cascode["gr"] + 1j * w * cascode["cr"])
+    return cascode["gdd"] + 1j * w * cascode["cdd"] - y_ds_y_sd / y_node
+
+
+def drain_admittance(w, c, d, f0):
+    """Everything at D: Ld, both cascodes, wiring, and lna_out with its load."""
+    z_out, _ = output_network(w, c)
+    return (1 / coil(w, c["ld"], c["q_ld"], f0) + 1j * w * c["c_d"] + 1 / z_out
+            + cascode_output(w, d["m1"], d["m2"], c["c_d1"]) + cascode_output(w, d["m3"], d["m4"], c["c_d3"]))
+
+
+def solve(w, c, d, f0, passes=6):
+    """The small-signal state per volt at g1. The Miller factors of Cgd1 and Cgd3 depend on the
+    swing of d1 and d3, which D feeds back through each cascode (y_sd), and D's swing depends on the
+    gate shares: a few passes of substitution settle it (the loop gain is well below 1)."""
+    m1, m3 = d["m1"], d["m3"]
+    z_main, cm = main_branch_impedance(w, c, d, f0)
+    a1 = 1 / (1j * w * cm * z_main)
+    y_d1, alpha1 = cascode_node(w, m1, d["m2"], c["c_d1"])
+    y_d3, alpha3 = cascode_node(w, m3, d["m4"], c["c_d3"])
+    back2 = d["m2"]["gr"] + 1j * w * d["m2"]["cr"]
+    back4 = d["m4"]["gr"] + 1j * w * d["m4"]["cr"]
+    c_aux = c["c_aux"] + c["c_g1_g3"]
+    y_drain = drain_admittance(w, c, d, f0)
+    v_d = 0j
+    miller1 = miller3 = 1.0
+    for _ in range(passes):
+        y3 = aux_gate_admittance(w, c, d, miller3)
+        a3 = 1j * w * c_aux / (1j * w * c_aux + y3)
+        gm_total = alpha1 * m1["gm"] * a1 + alpha3 * m3["gm"] * a3
+        v_d = -gm_total / y_drain
+        v_d1 = (-m1["gm"] * a1 + back2 * v_d) / y_d1
+        v_d3 = (-m3["gm"] * a3 + back4 * v_d) / y_d3
+        miller1 = 1 - v_d1
+        miller3 = 1 - v_d3 / a3
+    z_g1 = 1 / (1 / z_main + gate_shunt(w, c, d, miller1, miller3))
+    return {"z_main": z_main, "cm": cm, "a1": a1, "a3": a3, "alpha1": alpha1, "alpha3": alpha3,
+            "gm_total": gm_total, "v_d": v_d, "y_drain": y_drain, "miller1": miller1, "miller3": miller3,
+            "z_g1": z_g1}
+
+
+def input_impedance(w, c, d, f0):
+    """Zin at the source side of Lg, and the parts that the gain and noise need:
+    (Zin, impedance at g1, impedance at RFIN, series impedance of C0)."""
+    z_g1 = solve(w, c, d, f0)["z_g1"]
+    z_c0 = capacitor(w, c["c0"] + c["c_g1_rfin"])
+    z_rfin = parallel(capacitor(w, c["c_rfin"]), z_c0 + z_g1)
+    return coil(w, c["lg"], c["q_lg"], f0) + z_rfin, z_g1, z_rfin, z_c0
+
+
+def s11(w, c, d, f0):
+    z_in = input_impedance(w, c, d, f0)[0]
+    return (z_in - RS) / (z_in + RS)
+
+
+# C_AUX condition, equation (2)
+
+def c_aux_condition(w, c, codes, f0):
+    """C_AUX against C3 at code 7, and the swing of C_L from code 0 to code 7 as a share of
+    C_T = Cm + C_L: C_AUX small against C3 keeps C_L (so the match) nearly fixed over the codes."""
+    def loads(d):
+        state = solve(w, c, d, f0)
+        c3 = (aux_gate_admittance(w, c, d, state["miller3"]) / (1j * w)).real
+        c_load = (aux_shunt(w, c, d, state["miller3"]) / (1j * w)).real
+        return c3, c_load, state["cm"]
+
+    c3_top, c_load_top, cm = loads(codes[7])
+    _, c_load_bottom, _ = loads(codes[0])
+    return {"c_aux_over_c3": (c["c_aux"] + c["c_g1_g3"]) / c3_top,
+            "c_load_swing": (c_load_top - c_load_bottom) / (cm + c_load_top)}
+
+
+# Summed transconductance and gain, equations (3) and (4)
+
+def transconductance(w, c, d, f0):
+    """Gm = i(D)/v(g1) = alpha1*gm1*a1 + alpha3*gm3*a3: each branch's gate share (a1 through the
+    degeneration, a3 through the C_AUX divider) and its cascode's share alpha."""
+    return solve(w, c, d, f0)["gm_total"]
+
+
+def gate_transfer(w, c, d, f0):
+    """v(g1) over the source EMF."""
+    z_in, z_g1, z_rfin, z_c0 = input_impedance(w, c, d, f0)
+    return z_rfin / (RS + z_in) * z_g1 / (z_c0 + z_g1)
+
+
+def s21(w, c, d, f0):
+    """S21 = 2*v(RFOUT)/EMF into 50 ohm."""
+    _, ratio = output_network(w, c)
+    return 2 * solve(w, c, d, f0)["v_d"] * gate_transfer(w, c, d, f0) * ratio
+
+
+def s22(w, c, d, f0):
+    """At RFOUT with the input terminated (the model is unilateral, so S12 is taken as 0)."""
+    y_d = drain_admittance(w, c, d, f0) - 1 / output_network(w, c)[0]
+    z_up = capacitor(w, c["c1"]) + 1 / y_d
+    z_out = parallel(c["r_shunt"], capacitor(w, c["c_out"]), c["r2"] + capacitor(w, c["c2"]), z_up)
+    return (z_out - RS) / (z_out + RS)
+
+
+# Noise figure, equations (5) and (6)
+
+def noise_figure(w, c, d, f0, temp_c):
+    """F = 1 + (output noise of each source)/(output noise of the 50 ohm source at 290 K).
+    Sources: the losses of Lg and Ls and M1's gate resistance in series with the input, RB's current
+    at g1, M1's drain noise (half of it reaches D when the input is matched), M3's drain noise (not
+    degenerated: all of it reaches D) and Ld's loss. Left out: the cascodes, the noise of M1 coupled
+    back to g3, the resistors of lna_out."""
+    temp = temp_c + 273.15
+    m1, m3 = d["m1"], d["m3"]
+    state = solve(w, c, d, f0)
+    z_in, z_g1, z_rfin, z_c0 = input_impedance(w, c, d, f0)
+    gm_total = state["gm_total"]
+    h = gm_total * gate_transfer(w, c, d, f0)
+    shunt = gate_shunt(w, c, d, state["miller1"], state["miller3"])
+    source = 4 * K_BOLTZMANN * T0 * RS * abs(h) ** 2
+
+    series = (coil(w, c["lg"], c["q_lg"], f0).real + coil(w, c["ls"], c["q_ls"], f0).real + m1["rg"])
+    noise = 4 * K_BOLTZMANN * temp * series * abs(h) ** 2
+
+    z_out_side = parallel(capacitor(w, c["c_rfin"]), RS + coil(w, c["lg"], c["q_lg"], f0))
+    y_outside = 1 / (z_c0 + z_out_side)
+    z_main, cm = state["z_main"], state["cm"]
+    z_node = 1 / (1 / z_main + shunt + y_outside)
+    noise += 4 * K_BOLTZMANN * temp / c["rb"] * abs(gm_total * z_node) ** 2
+
+    zs = source_impedance(w, c, f0)
+    z_gate = 1 / (shunt + y_outside)
+    v_gs_per_in = -zs / (1 + (z_gate + zs) * 1j * w * cm + zs * m1["gm"])
+    beta1 = 1 + m1["gm"] * v_gs_per_in
+    alpha1, alpha3 = state["alpha1"], state["alpha3"]
+    noise += 4 * K_BOLTZMANN * temp * m1["gamma"] * m1["gm"] * abs(alpha1 * beta1) ** 2
+    noise += 4 * K_BOLTZMANN * temp * m3["gamma"] * m3["gm"] * abs(alpha3) ** 2
+
+    noise += 4 * K_BOLTZMANN * temp * (1 / coil(w, c["ld"], c["q_ld"], f0)).real
+    return 10 * math.log10(1 + noise / source)
+
+
+# IIP3 by derivative superposition
+
+def iip3_dbm(w, c, d, f0):
+    """Input IP3 (available power, dBm): the first- and third-order terms of M1 and M3 summed at D,
+    each referred to v(g1), A^2 = 4/3*|G1/G3| at g1, then back to the source."""
+    state = solve(w, c, d, f0)
+    a1, a3, alpha1, alpha3 = state["a1"], state["a3"], state["alpha1"], state["alpha3"]
+    g1 = alpha1 * d["m1"]["gm"] * a1 + alpha3 * d["m3"]["gm"] * a3
+    g3 = alpha1 * d["m1"]["gm3"] * a1 ** 3 + alpha3 * d["m3"]["gm3"] * a3 ** 3
+    if abs(g3) == 0:
+        return math.inf
+    amplitude_g1 = math.sqrt(4 / 3 * abs(g1 / g3))
+    emf = amplitude_g1 / abs(gate_transfer(w, c, d, f0))
+    return 10 * math.log10(emf ** 2 / (8 * RS) / 1e-3)
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def figures(parameters):
+    """Per code at f0: S11 and S21 (dB), NF (dB), IIP3 (dBm)."""
+    c, f0 = parameters["circuit"], parameters["f0_hz"]
+    w = 2 * math.pi * f0
+    rows = []
+    for d in parameters["codes"]:
+        rows.append({"s11_db": float(db(s11(w, c, d, f0))), "s21_db": float(db(s21(w, c, d, f0))),
+                     "nf_db": noise_figure(w, c, d, f0, parameters["temp_c"]),
+                     "iip3_dbm": iip3_dbm(w, c, d, f0)})
+    return rows

@@ -1,0 +1,87 @@
+"""The model's parameter file: one JSON file a corner, written by model/extract.py from block
+simulations and refused here when it is missing, unreadable or incomplete."""
+import json
+import math
+
+# Units: S, F, ohm, H, A/V^2, A/V^3. Per RF device: gm, its second and third Taylor coefficients
+# (gm2, gm3: Id = gm*v + gm2*v^2 + gm3*v^3 about the bias), the gate capacitances with the other
+# terminals held, gate resistance, drain conductance and capacitance, and gamma (drain noise over
+# 4kT*gm). The cascodes are read at their source: gs and cs load the node below, gt and ct carry its
+# current to D (y_ds = -(gt + jw*ct)).
+DEVICE_KEYS = {
+    "m1": ("gm", "gm2", "gm3", "cgs", "cgd", "cgb", "rg", "gds", "cdd", "gamma"),
+    "m3": ("gm", "gm2", "gm3", "cgs", "cgd", "cgb", "rg", "gds", "cdd", "gamma"),
+    "m2": ("gs", "cs", "gt", "ct", "gr", "cr", "gdd", "cdd"),
+    "m4": ("gs", "cs", "gt", "ct", "gr", "cr", "gdd", "cdd"),
+}
+# Coils (series L and R for Q at 2.4 GHz), the kit's MIMs and resistors as simulated alone, and the
+# extracted wiring capacitance of the nodes of the signal path.
+CIRCUIT_KEYS = (
+    "lg", "q_lg", "ls", "q_ls", "ld", "q_ld",
+    "c0", "cex", "c_aux", "c1", "c2", "r2", "r_shunt", "c_out", "rb",
+    "c_rfin", "c_g1", "c_g1_src", "c_g1_g3", "c_g1_rfin", "c_src", "c_g3", "c_d1", "c_d3", "c_d",
+)
+TOP_KEYS = ("corner", "temp_c", "f0_hz", "circuit", "codes")
+N_CODES = 8
+
+
+class ParameterError(Exception):
+    """The parameter file cannot be used."""
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where} is not a finite number ({value!r})")
+    return float(value)
+
+
+def validate(data, source="parameters"):
+    """Every key present and every value a finite number; returns data."""
+    if not isinstance(data, dict):
+        raise ParameterError(f"{source}: not a JSON object")
+    missing = [k for k in TOP_KEYS if k not in data]
+    if missing:
+        raise ParameterError(f"{source}: missing {', '.join(missing)}")
+    _number(data["temp_c"], f"{source}: temp_c")
+    _number(data["f0_hz"], f"{source}: f0_hz")
+    circuit = data["circuit"]
+    if not isinstance(circuit, dict):
+        raise ParameterError(f"{source}: circuit is not an object")
+    for key in CIRCUIT_KEYS:
+        if key not in circuit:
+            raise ParameterError(f"{source}: circuit lacks {key}")
+        _number(circuit[key], f"{source}: circuit.{key}")
+    codes = data["codes"]
+    if not isinstance(codes, list) or len(codes) != N_CODES:
+        raise ParameterError(f"{source}: codes must list {N_CODES} gain codes")
+    for k, code in enumerate(codes):
+        for device, keys in DEVICE_KEYS.items():
+            block = code.get(device) if isinstance(code, dict) else None
+            if not isinstance(block, dict):
+                raise ParameterError(f"{source}: code {k} lacks {device}")
+            for key in keys:
+                if key not in block:
+                    raise ParameterError(f"{source}: code {k} {device} lacks {key}")
+                _number(block[key], f"{source}: code {k} {device}.{key}")
+    return data
+
+
+def load(path):
+    """The parameters of one corner, from the file that model/extract.py wrote."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise ParameterError(f"{path}: cannot read the parameter file ({e.strerror})")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise ParameterError(f"{path}: not a parameter file ({e.msg}, line {e.lineno})")
+    return validate(data, path)
+
+
+def save(data, path):
+    validate(data, path)
+    with open(path, "w") as f:
+        json.dump(data, f, indent=1, sort_keys=True)
+        f.write("\n")

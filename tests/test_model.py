@@ -1,0 +1,143 @@
+"""The model's equations against hand-computed cases, its parameter file, its netlist reader and the
+sequencer's N_FC against the model's."""
+import copy
+import json
+import math
+import os
+
+import pytest
+
+from model import bench, lna, n_fc, netlist, parameters
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+F0 = 2.4e9
+W0 = 2 * math.pi * F0
+TINY = 1e-30
+
+
+def single_branch():
+    """The textbook inductively degenerated stage: M1 with gm = 20 mS and Cgs = 500 fF, lossless coils,
+    ideal cascodes, a tank at resonance into 50 ohm, no aux branch and no wiring."""
+    device = {"gm": 0.02, "gm2": 0.0, "gm3": 0.0, "cgs": 5e-13, "cgd": 0.0, "cgb": 0.0, "rg": 0.0,
+              "gds": 0.0, "cdd": 0.0, "gamma": 2.0}
+    aux = dict(device, gm=0.0, cgs=1e-15, gamma=0.0)
+    ideal = {"gs": 1e6, "cs": 0.0, "gt": 1e6, "ct": 0.0, "gr": 0.0, "cr": 0.0, "gdd": 0.0, "cdd": 0.0}
+    circuit = {"lg": 7.545e-9, "q_lg": 1e15, "ls": 1.25e-9, "q_ls": 1e15, "ld": 1e-9, "q_ld": 1e15,
+               "c0": 1.0, "cex": 0.0, "c_aux": TINY, "c1": 1.0, "c2": TINY, "r2": 0.0, "r_shunt": 1e30,
+               "c_out": TINY, "rb": 1e30, "c_rfin": TINY, "c_g1": 0.0, "c_g1_src": 0.0, "c_g1_g3": 0.0,
+               "c_g1_rfin": 0.0, "c_src": TINY, "c_g3": 0.0, "c_d1": 0.0, "c_d3": 0.0,
+               "c_d": 1 / (W0 ** 2 * 1e-9)}
+    code = {"m1": device, "m3": aux, "m2": dict(ideal), "m4": dict(ideal)}
+    return {"corner": "hand", "temp_c": 16.85, "f0_hz": F0, "circuit": circuit,
+            "codes": [copy.deepcopy(code) for _ in range(8)]}
+
+
+def test_single_branch_gain_match_and_noise():
+    # wT = gm/Cgs = 4e10 rad/s, w0 = 2*pi*2.4 GHz = 1.50796e10 rad/s.
+    # Ls = Rs/wT = 1.25 nH sets Re(Zin) = 50 ohm; Lg + Ls = 1/(w0^2*Cgs) = 8.795 nH resonates Cgs.
+    # Matched: |v_gs| = EMF/(2*Rs*w0*Cgs), i_d = gm*v_gs into 50 ohm (the tank resonates out), so
+    # S21 = 2*v_out/EMF = wT/w0 = 2.65258, 8.4738 dB.
+    # F = 1 + gamma*gm*Rs*(w0/wT)^2 = 1 + 2*0.02*50*0.376991^2 = 1.284245, NF 1.0866 dB (source and
+    # device both at 290 K).
+    p = parameters.validate(single_branch())
+    row = lna.figures(p)[7]
+    assert row["s21_db"] == pytest.approx(8.4738, abs=0.01)
+    assert row["nf_db"] == pytest.approx(1.0866, abs=0.01)
+    assert row["s11_db"] < -40
+
+
+def test_summed_transconductance_of_two_branches():
+    # Per volt at g1, ideal cascodes. Main: a1 = 1/(1 - w0^2*Ls*Cm + j*w0*gm1*Ls)
+    # = 1/(0.85787 + j0.37699) = 0.97701 - j0.42934, gm1*a1 = 0.019540 - j0.0085869 S.
+    # Aux: C_AUX = C3 = 100 fF, a3 = 1/2, gm3*a3 = 10 mS. |Gm| = |0.029540 - j0.0085869| = 30.763 mS
+    # (a difference of the branches would give 12.84 mS).
+    p = single_branch()
+    d = p["codes"][7]
+    p["circuit"]["c_aux"] = 1e-13
+    d["m3"].update(gm=0.02, cgs=1e-13)
+    gm_total = lna.transconductance(W0, p["circuit"], d, F0)
+    assert abs(gm_total) == pytest.approx(0.030763, rel=2e-3)
+    assert gm_total.imag == pytest.approx(-0.0085869, rel=5e-3)
+
+
+def test_gain_rises_with_aux_transconductance():
+    p = single_branch()
+    p["circuit"]["c_aux"] = 1e-13
+    for k, d in enumerate(p["codes"]):
+        d["m3"].update(gm=0.004 * k, cgs=1e-13)
+    gains = [row["s21_db"] for row in lna.figures(p)]
+    assert all(b > a for a, b in zip(gains, gains[1:]))
+
+
+def test_iip3_of_one_branch():
+    # One device with Id = gm*v + gm3*v^3 and v = v_gs: A^2 = 4/3*gm/|gm3| at the gate. With
+    # gm3 = 0.5 A/V^3, A^2 = 4/3*0.02/0.5 = 0.053333 V^2. In the matched case v_g1/EMF has the
+    # magnitude |a1|^-1 * |v_gs/EMF| where |v_gs/EMF| = 1/(2*Rs*w0*Cgs) = 1.32629 and
+    # |a1| = |v_gs/v_g1| = 1/|1 - w0^2*Ls*Cm + j*w0*gm*Ls| = 1.06718, so |v_g1/EMF| = 1.24280.
+    # EMF at IP3: A_g1 = A/|a1| = 0.216400 V, EMF = 0.174123 V, P = EMF^2/(8*Rs) = 7.5797e-5 W,
+    # -11.203 dBm.
+    p = single_branch()
+    p["codes"][7]["m1"]["gm3"] = 0.5
+    assert lna.figures(p)[7]["iip3_dbm"] == pytest.approx(-11.203, abs=0.02)
+
+
+def test_parameter_file_missing(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="cannot read"):
+        parameters.load(str(tmp_path / "none.json"))
+
+
+def test_parameter_file_garbled(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": "tt", "codes": [')
+    with pytest.raises(parameters.ParameterError, match="not a parameter file"):
+        parameters.load(str(path))
+
+
+def test_parameter_file_incomplete_or_not_a_number(tmp_path):
+    path = tmp_path / "parameters.json"
+    p = single_branch()
+    del p["codes"][3]["m4"]["gt"]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="code 3 m4 lacks gt"):
+        parameters.load(str(path))
+    p = single_branch()
+    p["circuit"]["ld"] = "4.39n"
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="circuit.ld"):
+        parameters.load(str(path))
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = str(tmp_path / "parameters.json")
+    parameters.save(single_branch(), path)
+    assert lna.figures(parameters.load(path))[7]["s21_db"] == pytest.approx(8.4738, abs=0.01)
+
+
+def test_netlist_reader_on_a_small_core():
+    core = netlist.read_subcircuits(os.path.join(ROOT, "tests", "cases", "model_netlist.sp"))["lna_core"]
+    groups = netlist.rf_devices(core)
+    # both M1 fingers have their large diffusion on the source once the swapped one is turned round
+    assert groups["m1"] == [(2, {"ad": "0.95p", "pd": "5.38u", "as": "1.7p", "ps": "10.68u", "w": "5u",
+                                 "l": "0.13u", "pre_layout": "0", "rfmode": "1"})]
+    assert [n for n, _ in groups["m2"]] == [1] and [n for n, _ in groups["m4"]] == [1]
+    rest, apart = netlist.wiring_capacitance(core, "xrf_g1", ("SRC", "xrf_g3", "RFIN"))
+    assert rest == pytest.approx(13e-15)
+    assert apart == pytest.approx({"SRC": 2e-15, "xrf_g3": 1e-15, "RFIN": 0.0})
+    assert netlist.between(core, "cap_cmim", "xrf_g1", "xrf_g3") == {"l": "13.5u", "w": "13.5u"}
+
+
+def test_netlist_reader_refuses_a_schematic():
+    with pytest.raises(netlist.NetlistError, match="no m1 finger"):
+        netlist.rf_devices({"ports": [], "elements": [["xrf", "RFIN", "SRC", "D", "lna_rf"]]})
+
+
+def test_n_fc_needed():
+    # FC opens N_FC + 1 clock periods (31.25 ns) after the release at the worst phase
+    assert bench.n_fc_needed(196.4e-9) == 6
+    assert bench.n_fc_needed(187.5e-9) == 5
+    assert bench.n_fc_needed(187.6e-9) == 6
+    assert bench.n_fc_needed(10e-9) == 1
+
+
+def test_rtl_n_fc_is_the_models():
+    assert bench.rtl_n_fc() == n_fc.committed()
