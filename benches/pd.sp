@@ -2,17 +2,19 @@
 * code 7 (every DAC bit asked for, so the PD gating is what parks them). The figure is the supply
 * current from a transient (an .op can hide a floating node): idd_ua = I(VDD) + I(IREF pin), the
 * reference path counted too (second review, case 3). Also printed: each part, with the VDD current
-* split into the two RF stacks (the current of the drain coil Ld, which feeds M2 and M4) and the rest
-* (bias, DAC, PD inverter, FC buffer).
-* The sequencer runs in Icarus (d_cosim), which draws no current here: its leakage and clock power
-* are left out of idd_ua until its synthesised netlist is in this deck.
-.include ../ip/gayal_front_ms.sp
+* split into the two RF stacks (the current of the drain coil Ld, which feeds M2 and M4), the sequencer
+* and the rest (bias, DAC, PD inverter, FC buffer).
+* The sequencer is its routed netlist of kit cells (ip/wake_seq_cells.sp, from the flow) on the same
+* supply, so idd_ua counts its leakage and whatever its gated clock draws with CLK running.
 .include ../ip/gayal_front.sp
+.include ../ip/wake_seq_cells.sp
 .include bench_supply.sp
 .param vdd=1.2
 RS p1 0 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 clk rst_n gayal_front_ms
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+VSEQM vdd vseq 0
+XSEQ clk rst_n pd fc vseq 0 wake_seq_cells
 RL rfout 0 50
 VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
 RCLK clks clk 50
@@ -26,18 +28,20 @@ VG1 g1s 0 {vdd}
 RG1 g1s g1 200
 VG0 g0s 0 {vdd}
 RG0 g0s g0 200
-.save v(vdds) i(vddm) i(virefm) i(l.xdut.xfront.xld.l1)
+.save v(vdds) i(vddm) i(virefm) i(vseqm) i(l.xdut.xld.l1)
 .control
 set num_threads=1
 tran 1n 2u
 meas tran i_vdd_avg avg i(vddm) from=1u to=2u
 meas tran i_iref_avg avg i(virefm) from=1u to=2u
-meas tran i_ld_avg avg i(l.xdut.xfront.xld.l1) from=1u to=2u
+meas tran i_ld_avg avg i(l.xdut.xld.l1) from=1u to=2u
+meas tran i_seq_avg avg i(vseqm) from=1u to=2u
 let i_vdd_ua = i_vdd_avg*1e6
 let i_iref_ua = i_iref_avg*1e6
 let idd_ua = i_vdd_ua + i_iref_ua
 let i_rf_stacks_ua = i_ld_avg*1e6
-let i_bias_dac_logic_ua = i_vdd_ua - i_rf_stacks_ua
-print i_vdd_ua i_iref_ua i_rf_stacks_ua i_bias_dac_logic_ua idd_ua
+let i_sequencer_ua = i_seq_avg*1e6
+let i_bias_dac_ua = i_vdd_ua - i_rf_stacks_ua - i_sequencer_ua
+print i_vdd_ua i_iref_ua i_rf_stacks_ua i_bias_dac_ua i_sequencer_ua idd_ua
 .endc
 .end
