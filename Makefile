@@ -2,6 +2,10 @@
 #   make layout the drawn core, build/gds/lna_core.gds (make picture: its PNG in doc/)
 #   make sim    the whole macro at typical: per-code S11, S21, NF and power, and the wake-up, as a table
 #   make crossings  the short benches at the corner crossings beyond the signed-off corners (not in CI)
+#   make nfc    the model bench at every corner, then model/n_fc.txt: the N_FC that the bias settling needs
+#   make iip3   the model's IIP3 on every gain code at tt
+#   make touchstone  one .s2p a gain code in build/touchstone (extracted core, tt)
+#   make datasheet   doc/datasheet/ (tables and plots) from the last whole signoff run
 #   make test   what CI runs: build from source, the measurement tests, signoff run on every
 #               configuration in signoff/, and the pending list
 SHELL := /bin/bash
@@ -9,7 +13,7 @@ PY    := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build venv layout picture sim crossings test pytest signoff pending clean
+.PHONY: all build venv layout flow picture sim crossings nfc touchstone iip3 datasheet test pytest signoff pending clean
 
 all: build
 
@@ -37,7 +41,19 @@ layout: build/gds/lna_core.gds
 picture: build/gds/lna_core.gds
 	klayout -zz -r layout/snapshot.py
 
-build: venv build/wake_seq.vvp layout
+# The sequencer through the stock ORFS flow (flow/run_flow.sh, about a minute on two threads), and its
+# cells as SPICE for the pd deck; ip/wake_seq_cells.sp is a copy of that file, committed and held
+# equal to it by signoff ([[rebuilt]]).
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
+$(FLOW_RESULTS)/6_final.v: rtl/wake_seq.sv flow/config.mk flow/wake_seq.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/run_flow.sh
+	flow/run_flow.sh
+
+build/flow/wake_seq_cells.sp: $(FLOW_RESULTS)/6_final.v flow/write_spice.py
+	python3 flow/write_spice.py
+
+flow: build/flow/wake_seq_cells.sp
+
+build: venv build/wake_seq.vvp layout flow
 
 pytest: build
 	$(PY) -m pytest -q tests
@@ -66,6 +82,36 @@ crossings: build
 	    || { tail -20 build/crossings/$$c-$$b.log; exit 1; }; \
 	  grep '^row ' build/crossings/$$c-$$b.log | sed "s/^/$$c $$b: /" >> build/crossings/rows.txt; done; done
 	@cat build/crossings/rows.txt
+
+# N_FC from the model: the model bench at every corner, then model/n_fc.txt (generated, committed).
+NFC_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+nfc: build
+	@mkdir -p build/nfc
+	@set -e; for c in $(NFC_CORNERS); do \
+	  signoff sim signoff/gayal_front.toml model --corner $$c --samples 0 --out build/nfc/$$c > build/nfc/$$c.log 2>&1 \
+	    || { tail -20 build/nfc/$$c.log; exit 1; }; done
+	$(PY) -m model.n_fc build/nfc
+
+# One Touchstone file a gain code (build/touchstone), from the model bench's sp sweep at tt.
+touchstone: build
+	@mkdir -p build/touchstone
+	signoff sim signoff/gayal_front.toml model --corner tt --samples 0 --out build/touchstone/run > build/touchstone/run.log 2>&1 \
+	  || { tail -20 build/touchstone/run.log; exit 1; }
+	$(PY) -m model.touchstone build/touchstone/run/spec/model/tt build/touchstone
+
+# The model's IIP3 across the gain codes at tt, against the stretch target of -12 dBm (the two-tone
+# transistor run at code 7 is the iip3 bench).
+iip3: build
+	@mkdir -p build/iip3
+	@signoff sim signoff/gayal_front.toml model --corner tt --samples 0 --out build/iip3/run > build/iip3/run.log 2>&1 \
+	  || { tail -20 build/iip3/run.log; exit 1; }
+	@awk '/^model_iip3_c[0-7]_dbm = / { v = $$3; print $$1, v, (v >= -12 ? "meets -12 dBm" : "misses -12 dBm") }' \
+	  build/iip3/run/spec/model/tt/command.log
+
+# The datasheet's tables and plots (doc/datasheet/, generated, committed) from the last whole
+# `signoff run signoff/gayal_front.toml` (make signoff), whose folders it reads.
+datasheet:
+	$(PY) -m model.datasheet build/signoff/gayal_front/spec "the whole signoff run of $$(date -r build/signoff/gayal_front/report.json +%Y-%m-%d)"
 
 clean:
 	rm -rf build spec

@@ -24,14 +24,16 @@ erodes a margin or a figure the datasheet promises.
        the 75th harmonic of 32 MHz is 2.400 GHz.
      - The sequencer gates its own clock (latch and AND): flops see CLK only from the release of PD
        or RST_N until FC opens.
-     - pd bench at every corner with CLK running (the sequencer's own current waits for its
-       gate-level netlist, pending ``pd_logic``); gated-clock edges in sleep in the logic bench
-       (pending ``logic``).
+     - pd bench at every corner with CLK running and the sequencer as its routed netlist of kit
+       cells; gated-clock edges in sleep and while active counted by the logic bench (both 0). The
+       flow's first clock tree buffered CLK ahead of the gate: 5.8 uA at ff_hot from the sequencer
+       alone, so the tree is built on the gated clock only (0.7 uA).
    * - R2
      - serious
      - The aux load taken as part of Cgs: Re(Zin) near 18 ohm and S11 near -5 dB on every code.
      - The aux load is a shunt C_L on g1; the sizes of lna_rf follow the shunt form.
-     - sp bench, s11_db on every code at every corner; the model's tests (pending ``model``).
+     - sp bench, s11_db on every code at every corner; the model (aux branch as a shunt on g1) and
+       its tests.
    * - R3
      - moderate
      - Q_in near 2 with a code-dependent C_L: span 4.1 dB at ss_hot, S11 -9.9 dB at ss_hot code 7.
@@ -59,14 +61,15 @@ erodes a margin or a figure the datasheet promises.
      - PD high or RST_N low sets both synchroniser flops and FC and clears the counter
        asynchronously.
      - wake_pulse bench (a 12 ns PD pulse while awake) at every corner, row ``wake_pulse_settle``;
-       tests/cases/wake_seq_cosim.sp under pytest; logic bench (pending ``logic``).
+       tests/cases/wake_seq_cosim.sp under pytest; logic bench, 12 ns pulses in both clock phases.
    * - R8
      - moderate
      - IREF's slew and three cycles of synchroniser latency left out of the wake budget; a count
        from one corner's tau opens FC early at another.
      - N_FC from the slowest corner with slew and latency included, one committed value.
-     - wake, wake_pulse and wake_code1 benches at every corner; the model's margin figure (pending
-       ``model``).
+     - wake, wake_pulse and wake_code1 benches at every corner; the model bench's settling of VB1
+       and VB3 sets N_FC (model/n_fc.txt), and the project's row ``nfc_margin`` holds
+       (N_FC + 1) clock periods above it at every corner.
    * - R9
      - moderate
      - Logic pins at 1.2 V with VDD at 1.32 V leave PMOS gates 120 mV low, about 20 times their
@@ -84,7 +87,7 @@ erodes a margin or a figure the datasheet promises.
      - A reset pulse while active with CLK stopped leaves FC closed.
      - Interface rule: CLK runs N_FC + 3 cycles after RST_N rises with PD low (rtl/wake_seq.sv,
        README).
-     - logic bench case ``reset_from_active`` (pending).
+     - logic bench, cases ``reset_from_active`` with CLK running, stopped low and stopped high.
    * - S3
      - moderate
      - The power-down figure missed the reference current.

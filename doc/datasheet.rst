@@ -1,0 +1,124 @@
+gayal-front: 2.4 GHz power-scalable LNA macro
+=============================================
+
+gayal-front is the low-noise amplifier of an IoT receiver for the 2.400-2.4835 GHz band, in IHP
+SG13G2 with its 1.2 V MOS. It holds the input match below -10 dB on all eight gain codes while its
+supply current, and with it the gain, scales from about 2 mW at code 0 to about 8 mW at code 7. An
+inductively degenerated cascode sets the match at one fixed bias. An auxiliary grounded-source
+cascode, fed from the same gate through a small coupling capacitor, adds transconductance in steps
+set by a 3-bit current DAC. Between packets the macro sleeps below a microampere and wakes in a
+quarter of a microsecond, with a small sequencer that fast-charges the bias.
+
+Every figure in this datasheet comes from one whole `signoff run signoff/gayal_front.toml`, whose
+date and label head the generated tables. The core is simulated as extracted from its layout
+(capacitance only), lna_out from its schematic, and the coils as lumped L-R models with their Q at
+2.4 GHz. Figures marked "model" come from the Python model (model/), whose parameters come from block
+simulations of the same extracted core at the same corner.
+
+.. image:: lna_core_layout.png
+   :alt: layout of lna_core, 353.5 x 140 um
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 50
+
+   * - pin
+     - type
+     - function
+   * - RFIN
+     - RF input
+     - from a 50 ohm port through the off-chip gate coil Lg (10.8 nH, Q 30 or better); DC-blocked
+       inside the macro
+   * - RFOUT
+     - RF output
+     - into 50 ohm, DC-blocked inside the macro
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - IREF
+     - bias input
+     - 50 uA sourced into the pin from a PMOS mirror on the VDD level; the macro opens this path
+       in sleep
+   * - PD
+     - logic input
+     - high: sleep
+   * - G2, G1, G0
+     - logic input
+     - gain code, G0 the LSB; static CMOS levels
+   * - CLK
+     - logic input
+     - 32 MHz; needed only while waking (below)
+   * - RST_N
+     - logic input
+     - low: reset, treated as sleep
+
+Logic inputs are CMOS at the supply's own levels; a 1.2 V driver on a 1.32 V supply leaves the PMOS
+gates 120 mV low and is not supported. The source (Ls, 2.05 nH) and drain (Ld, 4.39 nH) coils are
+on-chip, outside the drawn core, and belong to the macro.
+
+Interface timing
+----------------
+
+With PD high the bias path is open, the bias nodes and cascode gates are clamped to VSS, and every
+DAC unit is parked. When PD falls (or RST_N rises with PD low), the release passes two synchronizer
+flops, the fast-charge switch across the 10 kohm gate-bias resistor stays closed for N_FC = 6 more
+cycles, and it opens on the eighth rising CLK edge after the release, 219 to 250 ns later. CLK must
+therefore run for at least N_FC + 3 = 9 cycles after the release. Once the switch is open the
+sequencer gates its own clock off, so CLK may keep running or stop. A PD or RST_N pulse of any
+length, even shorter than a clock period, runs a full count again.
+
+N_FC is set from the model (model/n_fc.txt): the bias settles within 2 mV in 196 ns at ss_cold, the
+slowest corner, and the switch opens no earlier than 7 clock periods (219 ns) after the release.
+
+The gain code can be changed while the macro is awake. The gain then settles to within 0.1 dB in
+less than 0.5 us (corner table below).
+
+Performance
+-----------
+
+The per-code table gives S11 and S21 at 2.4 GHz from the transistors' sp run, the model's S21 beside
+them, NF from ngspice .noise with the source at 290 K, IIP3 from the model by derivative
+superposition (in parentheses at code 7, the two-tone transistor run at 2.40 and 2.42 GHz), the
+supply power VDD times the VDD and IREF currents, and the figure of merit of equation (7) of "A
+Digitally Reconfigurable Low-Noise Amplifier with Robust Input Impedance for Machine Learning-Based
+Receiver Optimizations" (Section III), with the model's IIP3.
+
+.. include:: datasheet/tables.rst
+
+.. image:: datasheet/s_parameters.png
+   :alt: S21 and S11 against frequency for every gain code
+
+.. image:: datasheet/nf_iip3.png
+   :alt: NF and IIP3 against gain code
+
+The model's IIP3 is a weakly nonlinear estimate. It sums the third-order terms of M1 and M3 at the
+gate and leaves out the second-order interaction through the source degeneration, so it reads about
+1 dB below the two-tone transistor run at code 7. All eight codes stay above the stretch target of
+-12 dBm in the model.
+
+Wake-up
+-------
+
+.. image:: datasheet/wake.png
+   :alt: output tone envelope after the release of PD
+
+The plot shows the output tone at code 7 after a long sleep, with the sequencer in the loop. The
+tone is within 1 dB of its final level 0.25 us after PD falls at tt. The corner table gives the
+figure for this wake-up, for the wake-up after a 12 ns PD pulse, and for a wake-up at code 1, where
+the aux bias recharges at one LSB.
+
+Power-down
+----------
+
+In sleep the macro draws well under 1 uA from VDD and the IREF pin together at every corner, the most
+at fast, 1.32 V, 85 C. The figure includes the sequencer as its synthesized netlist of kit cells with
+CLK running.
+
+Touchstone files
+----------------
+
+`make touchstone` writes build/touchstone/gayal_front_c0.s2p to gayal_front_c7.s2p, the transistors'
+S-parameters from 2.0 to 2.8 GHz at tt with the core extracted.
