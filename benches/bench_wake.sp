@@ -1,4 +1,4 @@
-* Bench fixture of gayal-front's wake-up decks (wake, wake_pulse, wake_code1): the whole circuit
+* Bench fixture of gayal-front's wake-up decks (wake, wake_code1): the whole circuit
 * gayal_front_ms, every analog block in transistors and the sequencer rtl/wake_seq.sv in Icarus through
 * d_cosim, with a -40 dBm 2.4 GHz tone on RFIN from 50 ohm through the off-chip Lg and RFOUT into
 * 50 ohm. CLK (32 MHz) and RST_N are CMOS at {vdd} levels with 100 ps edges through 50 ohm (CLK) and

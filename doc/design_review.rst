@@ -60,14 +60,15 @@ erodes a margin or a figure the datasheet promises.
      - A 20 ns PD pulse between clock edges, or PD mid-count, runs no count: wake-up exceeds 1 us.
      - PD high or RST_N low sets both synchroniser flops and FC and clears the counter
        asynchronously.
-     - wake_pulse bench (a 12 ns PD pulse while awake) at every corner, row ``wake_pulse_settle``;
-       tests/cases/wake_seq_cosim.sp under pytest; logic bench, 12 ns pulses in both clock phases.
+     - wake bench at every corner, its second wake-up after a 12 ns PD pulse while awake (row
+       ``wake_settle``, which judges both wake-ups); tests/cases/wake_seq_cosim.sp under pytest;
+       logic bench, 12 ns pulses in both clock phases.
    * - R8
      - moderate
      - IREF's slew and three cycles of synchroniser latency left out of the wake budget; a count
        from one corner's tau opens FC early at another.
      - N_FC from the slowest corner with slew and latency included, one committed value.
-     - wake, wake_pulse and wake_code1 benches at every corner; the model bench's settling of VB1
+     - wake and wake_code1 benches at every corner; the model bench's settling of VB1
        and VB3 sets N_FC (model/n_fc.txt), and the project's row ``nfc_margin`` holds
        (N_FC + 1) clock periods above it at every corner.
    * - R9

@@ -108,9 +108,10 @@ def corner_table(run):
             ("least gain step (dB)", "sp", lambda f, d: min(every(f, "gain_step_db", d)), "{:.2f}", ">= 0.2"),
             ("gain span, code 0 to 7 (dB)", "sp", lambda f, d: one(f, "gain_span_db", d), "{:.2f}", ">= 5"),
             ("NF at code 7 (dB)", "noise", lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
-            ("wake-up to within 1 dB (us)", "wake", lambda f, d: max(every(f, "settle_us", d)), "{:.2f}", "<= 1"),
-            ("wake-up after a 12 ns PD pulse (us)", "wake_pulse", lambda f, d: max(every(f, "settle_us", d)),
+            ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: every(f, "settle_us", d)[0],
              "{:.2f}", "<= 1"),
+            ("wake-up after a 12 ns PD pulse (us)", "wake", lambda f, d: every(f, "settle_us", d)[1], "{:.2f}",
+             "<= 1"),
             ("wake-up at code 1 (us)", "wake_code1", lambda f, d: max(every(f, "settle_us", d)), "{:.2f}",
              "<= 1"),
             ("code step 7 to 0 and 0 to 7, to 0.1 dB (us)", "codestep",
@@ -228,7 +229,7 @@ def plot_wake(run):
     ax.set_ylim(-40, 5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("tone against final (dB)")
-    ax.set_title("wake-up at code 7, tt, extracted core, sequencer in d_cosim", fontsize=9)
+    ax.set_title("wake-ups at code 7 (long sleep, then a 12 ns PD pulse), tt, extracted core", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(True, linewidth=0.3)
     fig.tight_layout()

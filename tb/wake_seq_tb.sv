@@ -118,6 +118,19 @@ module wake_seq_tb;
     check_opened();
   endtask
 
+  // CLK stops at the level it has `stop_at` ns after an edge, RST_N pulses, then CLK restarts
+  task automatic reset_with_clock_stopped(input realtime stop_at);
+    edges(5, stop_at);
+    clk_run = 1'b0;
+    #40;
+    rst_n = 1'b0;
+    #100;
+    rst_n = 1'b1;
+    #50;
+    clk_run = 1'b1;
+    finish_count();
+  endtask
+
   task automatic pd_pulse(input realtime width);
     pd = 1'b1;
     #(width);
@@ -210,26 +223,10 @@ module wake_seq_tb;
     finish_count();
 
     begin_case("reset_from_active_clk_stopped_low");
-    edges(5, 23.0);
-    clk_run = 1'b0;
-    #40;
-    rst_n = 1'b0;
-    #100;
-    rst_n = 1'b1;
-    #50;
-    clk_run = 1'b1;
-    finish_count();
+    reset_with_clock_stopped(23.0);
 
     begin_case("reset_from_active_clk_stopped_high");
-    edges(5, 5.0);
-    clk_run = 1'b0;
-    #40;
-    rst_n = 1'b0;
-    #100;
-    rst_n = 1'b1;
-    #50;
-    clk_run = 1'b1;
-    finish_count();
+    reset_with_clock_stopped(5.0);
 
     // PD and RST_N overlapping; the later release starts the count
     begin_case("pd_and_reset_overlap");

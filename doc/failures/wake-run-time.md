@@ -14,3 +14,10 @@
   pulse while awake, 1.8 us) and wake_code1 (from a long sleep at code 1, 1.3 us). The two new ones
   are judged by rows of the project's own configuration at the limit of wake_settle. At tt, extracted:
   wake 8.3 minutes, wake_code1 8.0 minutes.
+- Later: with the model, the flow and the sequencer's cells in the pd deck, CI on a clean clone took
+  44 minutes (2026-12-24), the spec check 40 of them, against an aim of 30. The three wake decks
+  were 10,800 of the 16,700 CPU-seconds. The wake-up from a long sleep and the one after a PD pulse
+  went back into one deck, wake (2.0 us: a first window of 0.7 us, then the pulse and a 1.2 us
+  window), which drops the separate long-sleep run. Loosening the integration instead (reltol 3e-3)
+  cut the time points by 36% but moved the tt wake-up from 0.249 to 0.149 us and the gain by
+  0.16 dB, so it was not taken; trtol 20 changed nothing.
