@@ -94,10 +94,13 @@ Receiver Optimizations" (Section III), with the model's IIP3.
 .. image:: datasheet/nf_iip3.png
    :alt: NF and IIP3 against gain code
 
-The model's IIP3 is a weakly nonlinear estimate. It sums the third-order terms of M1 and M3 at the
-gate and leaves out the second-order interaction through the source degeneration, so it reads about
-1 dB below the two-tone transistor run at code 7. All eight codes stay above the stretch target of
--12 dBm in the model.
+The model's S21 stays within a few tenths of a dB of the transistors on every code (the corner
+table gives the worst code at each corner). Its NF reads 0.2 to 0.5 dB above .noise, because it takes
+the losses of Lg and Ls and the whole gate resistance of M1 as if they were in series with the source,
+and it leaves out the correlation of the induced gate noise. Its IIP3 is a weakly nonlinear estimate.
+It sums the third-order terms of M1 and M3 at the gate and leaves out the second-order interaction
+through the source degeneration, so it reads about 1 dB below the two-tone transistor run at code 7.
+Every code stays above the stretch target of -12 dBm in the model (`make iip3` prints the sweep).
 
 Wake-up
 -------
@@ -113,9 +116,11 @@ the aux bias recharges at one LSB.
 Power-down
 ----------
 
-In sleep the macro draws well under 1 uA from VDD and the IREF pin together at every corner, the most
-at fast, 1.32 V, 85 C. The figure includes the sequencer as its synthesized netlist of kit cells with
-CLK running.
+In sleep the macro draws about 1.1 uA from VDD and the IREF pin together at fast, 1.32 V, 85 C, and
+under 0.5 uA at the other corners (corner table). The figure includes the sequencer as its routed
+netlist of kit cells with CLK running at 32 MHz. The sequencer takes most of it: about 0.3 uA of
+clock power at every corner, because CLK still toggles the clock gate's latch and AND gate, and at
+85 C its leakage on top (0.73 uA in all at ff_hot). No flop sees the clock in sleep.
 
 Touchstone files
 ----------------

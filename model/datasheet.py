@@ -59,6 +59,13 @@ def every(found, name, folder):
     return found[name]
 
 
+def nth(found, name, folder, i):
+    values = every(found, name, folder)
+    if len(values) <= i:
+        raise DatasheetError(f"{folder}: {name} printed {len(values)} times, expected at least {i + 1}")
+    return values[i]
+
+
 def fom_db(gain_db, nf_db, iip3_dbm, p_mw):
     """Equation (7) of the reference paper: gain and NF in dB, IIP3 in dBm, P_DC in mW."""
     return 10 * math.log10(10 ** (gain_db / 20) * 10 ** ((iip3_dbm - 10) / 20) / (10 ** (nf_db / 10) * p_mw * 1e-3))
@@ -108,15 +115,18 @@ def corner_table(run):
             ("least gain step (dB)", "sp", lambda f, d: min(every(f, "gain_step_db", d)), "{:.2f}", ">= 0.2"),
             ("gain span, code 0 to 7 (dB)", "sp", lambda f, d: one(f, "gain_span_db", d), "{:.2f}", ">= 5"),
             ("NF at code 7 (dB)", "noise", lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
-            ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: every(f, "settle_us", d)[0],
+            ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: nth(f, "settle_us", d, 0),
              "{:.2f}", "<= 1"),
-            ("wake-up after a 12 ns PD pulse (us)", "wake", lambda f, d: every(f, "settle_us", d)[1], "{:.2f}",
+            ("wake-up after a 12 ns PD pulse (us)", "wake", lambda f, d: nth(f, "settle_us", d, 1), "{:.2f}",
              "<= 1"),
             ("wake-up at code 1 (us)", "wake_code1", lambda f, d: max(every(f, "settle_us", d)), "{:.2f}",
              "<= 1"),
             ("code step 7 to 0 and 0 to 7, to 0.1 dB (us)", "codestep",
              lambda f, d: max(every(f, "settle_fine_us", d)), "{:.2f}", "<= 0.5"),
-            ("power-down current (uA)", "pd", lambda f, d: one(f, "idd_ua", d), "{:.3f}", "<= 2 at ff_hot"),
+            ("power at code 7 (mW)", "sp", lambda f, d: one(f, "power_c7_mw", d), "{:.2f}", "<= 10 at tt"),
+            ("power-down current, VDD and IREF (uA)", "pd", lambda f, d: one(f, "idd_ua", d), "{:.3f}",
+             "<= 2 at ff_hot"),
+            ("of which the sequencer (uA)", "pd", lambda f, d: one(f, "i_sequencer_ua", d), "{:.3f}", ""),
             ("least mu, 0.1-10 GHz", "stab", lambda f, d: min(every(f, "mu_min", d)), "{:.3f}", ">= 1"),
             ("model S21 error, worst code (dB)", "model", lambda f, d: max(every(f, "gain_err_db", d)), "{:.2f}",
              "<= 1 at tt"),
@@ -256,5 +266,5 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     try:
         main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else sys.argv[1])
-    except (DatasheetError, parameters.ParameterError, measure.MeasureError, OSError) as e:
+    except (DatasheetError, parameters.ParameterError, measure.MeasureError, OSError, ValueError) as e:
         sys.exit(f"datasheet: {e}")

@@ -141,3 +141,23 @@ def test_n_fc_needed():
 
 def test_rtl_n_fc_is_the_models():
     assert bench.rtl_n_fc() == n_fc.committed()
+
+
+def test_figure_of_merit():
+    # equation (7): 10*log10(10^(20/20) * 10^((-10-10)/20) / (10^(3/10) * 1 mW * 1e-3))
+    # = 10*log10(10 * 0.1 / (1.99526 * 1e-3)) = 27.000 dB
+    from model import datasheet
+    assert datasheet.fom_db(20.0, 3.0, -10.0, 1.0) == pytest.approx(27.000, abs=0.005)
+    assert datasheet.fom_db(20.0, 3.0, -10.0, 2.0) == pytest.approx(27.000 - 3.0103, abs=0.005)
+
+
+def test_touchstone_sweep_reader(tmp_path):
+    from model import touchstone
+    frequency, s = touchstone.read_sweep(os.path.join(ROOT, "tests", "cases", "model_sweep.txt"))
+    assert list(frequency) == [2.0e9, 2.4e9]
+    assert s[1, 1, 0] == complex(-3.0, 4.0) and s[0, 0, 1] == complex(0.01, 0.0)
+    assert s[1, 0, 1] == complex(0.0, 0.01) and s[0, 1, 1] == complex(-0.5, 0.1)
+    garbled = tmp_path / "sweep.txt"
+    garbled.write_text("frequency s11re\n2.4e9 0.1\n")
+    with pytest.raises(SystemExit, match="not a sweep"):
+        touchstone.read_sweep(str(garbled))
