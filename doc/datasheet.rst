@@ -6,8 +6,8 @@ SG13G2 with its 1.2 V MOS. It holds the input match below -10 dB on all eight ga
 supply current, and with it the gain, scales from about 2 mW at code 0 to about 8 mW at code 7. An
 inductively degenerated cascode sets the match at one fixed bias. An auxiliary grounded-source
 cascode, fed from the same gate through a small coupling capacitor, adds transconductance in steps
-set by a 3-bit current DAC. Between packets the macro sleeps below a microampere and wakes in a
-quarter of a microsecond, with a small sequencer that fast-charges the bias.
+set by a 3-bit current DAC. Between packets the macro sleeps at about a microampere at worst and
+wakes in a quarter of a microsecond, with a small sequencer that fast-charges the bias.
 
 Every figure in this datasheet comes from one whole `signoff run signoff/gayal_front.toml`, whose
 date and label head the generated tables. The core is simulated as extracted from its layout

@@ -4,10 +4,12 @@ gayal-front is a power-scalable 2.4 GHz low-noise amplifier macro for the receiv
 in IHP SG13G2 with its 1.2 V sg13_lv MOS (1.08 to 1.32 V, -40 to 85 C). An inductively degenerated
 main cascode holds the input match at one fixed bias, while an auxiliary grounded-source cascode, fed
 from the same gate through a small C_AUX and biased by a 3-bit PMOS current DAC, scales the gain with
-its current over eight codes. In power-down (PD high) it draws 0.37 uA at the fast, 1.32 V, 85 C corner
-(extracted core, the sequencer's own current left out), and a SystemVerilog sequencer, run inside
-ngspice through d_cosim, fast-charges the bias on wake-up. The core is drawn (353.5 x 140 um,
-0.049 mm^2) and every bench runs on its extracted netlist.
+its current over eight codes. In power-down (PD high) it draws 1.09 uA at the fast, 1.32 V, 85 C
+corner, the sequencer's routed cells included, and the sequencer (SystemVerilog, run inside ngspice
+through d_cosim in the wake-up benches) fast-charges the bias on wake-up. The core is drawn (353.5 x
+140 um, 0.049 mm^2) and every bench runs on its extracted netlist. A Python model, with its
+parameters from block simulations of the extracted core, gives gain, NF, S11 and IIP3 per code and
+agrees with the transistors' gain within 0.4 dB. doc/datasheet.rst is the datasheet.
 
 ```
             off-chip                 lna_core (drawn, extracted)                   on-chip, lumped
@@ -30,14 +32,15 @@ whose PMOS reference and units sit in a common-centroid array with dummies, are 
 
 ## Results
 
-The extracted figures below come from one run, `signoff run signoff/gayal_front.toml` (whole, 30.0
-minutes on 8 cores, 2026-12-24). The core lna_core is simulated as Magic extracted it from
+The extracted figures below come from one run: `.ci/run` on a clean clone of commit 2c369cb with an
+empty HOME (2026-12-24, 36.5 minutes on 8 cores, of which 31.4 in the spec check of
+signoff/gayal_front.toml). The core lna_core is simulated as Magic extracted it from
 build/gds/lna_core.gds (capacitance only, every RF finger as its own device on the kit's RF card);
-lna_out stays schematic and the coils are lumped series L-R models. The schematic figures beside them
-are of the same netlists run with `signoff sim ... --schematic` (no wire estimates), one bench and
-corner at a time, on the same day; the match is centred on the extracted core, not on the schematic.
-The run ended SIGNOFF OPEN: every row built is met at every corner; the rows of the model, the logic
-bench and the flow are not built (see `signoff/pending`).
+lna_out stays schematic and the coils are lumped series L-R models. The schematic figures beside
+them are from an earlier day's runs of the same netlists with `signoff sim ... --schematic` (no wire
+estimates), one bench and corner at a time; the match is centred on the extracted core, not on the
+schematic. `signoff run signoff/gayal_front.toml` ended **SIGNOFF PASS**: every row is met at every
+corner, mismatch included, and its three planted faults are caught.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -49,33 +52,49 @@ bench and the flow are not built (see `signoff/pending`).
 | least gain step (dB), extracted | >= 0.2 | 0.40 | 0.38 | 0.40 | 0.36 | 0.39 |
 | gain span, code 0 to 7 (dB), extracted | >= 5 | 6.34 | 6.24 | 6.24 | 6.12 | 6.20 |
 | the same, schematic | | 5.95 | 5.83 | 5.87 | 5.81 | 5.89 |
-| NF at code 7, .noise, 290 K source (dB), extracted | <= 4.5 | 1.65 | 1.89 | 1.31 | 2.01 | 1.40 |
+| NF at code 7, .noise, 290 K source (dB), extracted | <= 4.5 | 1.65 | 1.89 | 1.30 | 2.01 | 1.40 |
 | the same, schematic | | 2.15 | 2.40 | 1.67 | 2.63 | 1.86 |
 | wake-up from a long sleep to within 1 dB (us), extracted | <= 1 | 0.25 | 0.15 | 0.18 | 0.25 | 0.25 |
-| wake-up after a 12 ns PD pulse, worst of 2 (us, project row), extracted | <= 1 | 0.25 | 0.15 | 0.18 | 0.25 | 0.25 |
+| wake-up after a 12 ns PD pulse (us), extracted | <= 1 | 0.13 | 0.09 | 0.11 | 0.23 | 0.23 |
 | wake-up at code 1 (us, project row), extracted | <= 1 | 0.14 | 0.14 | 0.17 | 0.25 | 0.25 |
 | settled tone gain at code 7 after wake-up (dB), extracted | >= 10 | 16.8 | 16.0 | 16.6 | 16.6 | 17.2 |
 | code step 7 to 0 and 0 to 7 awake, to 0.1 dB (us, project row), extracted | <= 0.5 | 0.11 | 0.14 | 0.15 | 0.09 | 0.09 |
-| power-down current, VDD + IREF pin (uA), extracted | <= 2 (ff_hot) | 0.006 | 0.013 | 0.0001 | 0.37 | 0.003 |
+| power-down current, VDD + IREF pin, sequencer included (uA), extracted | <= 2 (ff_hot) | 0.38 | 0.35 | 0.33 | 1.09 | 0.44 |
+| of which the sequencer's cells (uA) | | 0.38 | 0.33 | 0.33 | 0.73 | 0.44 |
 | least mu, 0.1-10 GHz, codes 0 and 7, extracted | >= 1 | 1.085 | 1.096 | 1.075 | 1.090 | 1.064 |
 | the same, schematic | | 1.10 | 1.10 | 1.09 | 1.11 | 1.08 |
-| power at code 7 (mW), extracted | <= 10 (tt) | 8.14 | | | | |
+| model S21 against the transistors, worst code (dB) | <= 1 (tt) | 0.25 | 0.15 | 0.18 | 0.32 | 0.38 |
+| N_FC margin: 7 clock periods less the bias settling (ns, project row) | >= 0 | 83.7 | 50.9 | 22.4 | 124.5 | 107.7 |
+| power at code 7 (mW), extracted | <= 10 (tt) | 8.14 | 6.39 | 5.89 | 9.90 | 9.56 |
 | IIP3 at code 7, two tones at -35 dBm (dBm, stretch), extracted | >= -12 (tt) | -2.2 | | | | |
 | S11 at tt, worst code (dB, stretch), extracted | <= -13 | -15.6 | | | | |
 
 Mismatch (ss_hot, 40 fixed seeds, extracted, same run): 40 of 40 samples meet S11 and the code-7 gain
 (meets_s11_gain mean 1.00 against 0.95); every step of every sample is positive, the least 0.36 dB.
-In a separate `signoff sim ... sp --corner ss_hot --samples 40` on the extracted core, the code-7 aux
-supply current had a sigma of 5.7% of its mean, and the main branch's 5.9%.
+In a separate `signoff sim ... sp --corner ss_hot --samples 40` on the extracted core (an earlier
+run of the same netlists), the code-7 aux supply current had a sigma of 5.7% of its mean, and the
+main branch's 5.9%.
 
-`signoff run signoff/lna_core.toml` (whole, 56 s, same day): DRC has no violation, LVS matches (101
-devices, 11 ports), S11 on every code with the coils and lna_out around the extracted core is met at
-every corner (worst -12.9 dB at ff_hot), and the planted layout fault is caught by LVS. The project's
-own measurement of LU.b and the wide-metal spacing (layout/rule_check.py) finds 0 and 0 on the built
-core; signoff refuses it as a row (see `signoff/pending`), so a pytest case stands in.
+The sequencer, same run: the logic bench (18 cases against a reference model, N_FC - 1 to N_FC + 3
+cycles, PD during the count, 12 ns PD pulses in both clock phases, resets mid-count and from the
+active state with CLK running and stopped) counts 0 failures and 0 gated-clock edges in sleep or
+after the count; the reset test counts 0 unknown outputs in 2,880 samples. The stock OpenROAD flow
+routes it (31 cells, 553 um^2) with no DRC, antenna or routing violation; setup and hold slack with a
+5% derate are 4.52 and 0.39 ns at the slow corner and 5.04 and 0.14 ns at the fast one.
 
-The per-code table at tt is what `make sim` prints (its own runs of the sp, noise and wake benches at
-tt, the core extracted, same day):
+The model (same run, at tt): its S21 is within 0.02 to 0.25 dB of the transistors on every code.
+N_FC = 6 comes from its bias settling at ss_cold (196 ns, model/n_fc.txt). Its IIP3 at code 7 reads
+-3.2 dBm against -2.2 dBm from the two-tone transistor run, and -6.8 dBm at code 0.
+
+`signoff run signoff/lna_core.toml` (same run, about a minute): DRC has no violation, LVS matches, S11 on
+every code with the coils and lna_out around the extracted core is met at every corner (worst
+-12.9 dB at ff_hot), and the planted layout fault is caught by LVS. It ends SIGNOFF OPEN only on the
+two rows of the project's own layout measurement: layout/rule_check.py finds 0 LU.b and 0
+wide-metal spacing violations on the built core, but signoff refuses a command bench of a drawn
+block that reads no netlist, so a pytest case stands in (see `signoff/pending`).
+
+The per-code table at tt is what `make sim` prints; the one below is benches/sim_table.py (the
+script behind `make sim`) reading the tt runs of the sp, noise and wake benches of the same CI run:
 
 ```
 gayal-front at tt (1.2 V, 27 C), the core extracted, lna_out schematic; runs of `make sim`
@@ -88,8 +107,8 @@ code   S11 dB   S21 dB   NF dB    P mW
    5   -18.91    16.07    1.67    6.51
    6   -18.48    16.52    1.66    7.33
    7   -18.12    16.91    1.65    8.14
-wake-up (from PD release to within 1 dB), per wake-up in the run: 0.249 us
-settled gain at code 7 after wake-up: 16.83 dB
+wake-up (from PD release to within 1 dB), per wake-up in the run: 0.249 us, 0.134 us
+settled gain at code 7 after wake-up: 16.83 dB, 16.83 dB
 ```
 
 The corner crossings beyond the five signed-off corners are in doc/corner_crossings.rst (`make
@@ -152,3 +171,13 @@ supply's levels. PD high is sleep. CLK may run or stop while PD is high; it must
 and from RST_N's rise with PD low, for at least N_FC + 3 = 9 cycles (a reset is treated as sleep and
 runs the count again). Gain codes can change while the macro is awake. doc/datasheet.rst has the pin
 table and the timing.
+
+## Open items
+
+`signoff/pending` holds two rows, both of the project's own layout measurement in
+signoff/lna_core.toml, which signoff cannot run as rows (their reasons start with 'tool:'); a pytest
+case holds the built core to 0 violations of each. Nothing is signed off while they stand, since
+signoff/lna_core.toml ends SIGNOFF OPEN. CI took 36.5 minutes on a clean clone against an aim of 30:
+the wake-up and code-step transients of the extracted core are about 70% of its simulation time
+(doc/failures/wake-run-time.md). The coils are lumped L-R models with the specified Q at 2.4 GHz
+only (what that leaves out is written in ip/coils.sp).
