@@ -184,10 +184,10 @@ def _bias(role, op):
     return tuple(0.0 if n is None else op[n] for n in nets)
 
 
-def device_run(header, groups, ops, folder, temp):
+def device_run(header, groups, ops, folder):
     """Each finger group of M1..M4 alone at each code's bias: its 3x3 Y-parameters at 2.4 GHz (gate,
-    drain and source driven in turn, the other terminals held), the drain-current noise with the gate
-    held (for gamma), and Id against Vgs around the bias (for the third-order coefficient)."""
+    drain and source driven in turn, the other terminals held), and for M1 and M3 Id against Vgs
+    around the bias (for the Taylor coefficients)."""
     lines, names = [], []
     for k, op in zip(CODES, ops):
         for role, fingers in groups.items():

@@ -86,7 +86,7 @@ def extract(header, netlist_path, folder, corner, temp_c):
     w = 2 * math.pi * blocks.F0
 
     ops = blocks.macro_run(header, netlist_path, folder)
-    values = blocks.device_run(header, groups, ops, folder, temp_c)
+    values = blocks.device_run(header, groups, ops, folder)
     noise = blocks.noise_run(header, groups, ops, folder)
     passives = blocks.passive_run(header, core, out, folder)
 

@@ -1,7 +1,7 @@
 """The auxiliary-branch LNA in closed form: the input impedance with the aux branch as a shunt on the
 gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm, the noise figure,
-and IIP3 by derivative superposition. Every function takes the angular frequency w, the circuit
-values c and the device values of one gain code d (as model/parameters.py lists them)."""
+and IIP3 by derivative superposition. The functions of one gain code take the angular frequency w,
+the circuit values c and the device values d of that code (as model/parameters.py lists them)."""
 import math
 
 import numpy as np
