@@ -4,7 +4,7 @@
 #   make crossings  the short benches at the corner crossings beyond the signed-off corners (not in CI)
 #   make nfc    the model bench at every corner, then model/n_fc.txt: the N_FC that the bias settling needs
 #   make iip3   the model's IIP3 on every gain code at tt
-#   make touchstone  one .s2p a gain code in build/touchstone (extracted core, tt)
+#   make touchstone  one .s2p a gain code in build/touchstone (extracted core, tt; with iip3, one model-tt run)
 #   make datasheet   doc/datasheet/ (tables and plots) from the last whole signoff run
 #   make test   what CI runs: build from source, the measurement tests, signoff run on every
 #               configuration in signoff/, and the pending list
@@ -13,7 +13,7 @@ PY    := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build venv layout flow picture sim crossings nfc touchstone iip3 datasheet test pytest signoff pending clean
+.PHONY: all build venv layout flow picture sim crossings nfc model-tt touchstone iip3 datasheet test pytest signoff pending clean
 
 all: build
 
@@ -92,21 +92,22 @@ nfc: build
 	    || { tail -20 build/nfc/$$c.log; exit 1; }; done
 	$(PY) -m model.n_fc build/nfc
 
+# The model bench at tt alone (build/model_tt), read by the next two targets.
+MODEL_TT := build/model_tt/spec/model/tt
+model-tt: build
+	@mkdir -p build/model_tt
+	@signoff sim signoff/gayal_front.toml model --corner tt --samples 0 --out build/model_tt > build/model_tt.log 2>&1 \
+	  || { tail -20 build/model_tt.log; exit 1; }
+
 # One Touchstone file a gain code (build/touchstone), from the model bench's sp sweep at tt.
-touchstone: build
-	@mkdir -p build/touchstone
-	signoff sim signoff/gayal_front.toml model --corner tt --samples 0 --out build/touchstone/run > build/touchstone/run.log 2>&1 \
-	  || { tail -20 build/touchstone/run.log; exit 1; }
-	$(PY) -m model.touchstone build/touchstone/run/spec/model/tt build/touchstone
+touchstone: model-tt
+	$(PY) -m model.touchstone $(MODEL_TT) build/touchstone
 
 # The model's IIP3 across the gain codes at tt, against the stretch target of -12 dBm (the two-tone
 # transistor run at code 7 is the iip3 bench).
-iip3: build
-	@mkdir -p build/iip3
-	@signoff sim signoff/gayal_front.toml model --corner tt --samples 0 --out build/iip3/run > build/iip3/run.log 2>&1 \
-	  || { tail -20 build/iip3/run.log; exit 1; }
+iip3: model-tt
 	@awk '/^model_iip3_c[0-7]_dbm = / { v = $$3; print $$1, v, (v >= -12 ? "meets -12 dBm" : "misses -12 dBm") }' \
-	  build/iip3/run/spec/model/tt/command.log
+	  $(MODEL_TT)/command.log
 
 # The datasheet's tables and plots (doc/datasheet/, generated, committed) from the last whole
 # `signoff run signoff/gayal_front.toml` (make signoff), whose folders it reads.

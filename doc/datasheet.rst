@@ -70,8 +70,10 @@ therefore run for at least N_FC + 3 = 9 cycles after the release. Once the switc
 sequencer gates its own clock off, so CLK may keep running or stop. A PD or RST_N pulse of any
 length, even shorter than a clock period, runs a full count again.
 
-N_FC is set from the model (model/n_fc.txt): the bias settles within 2 mV in 196 ns at ss_cold, the
-slowest corner, and the switch opens no earlier than 7 clock periods (219 ns) after the release.
+N_FC is set from the model (model/n_fc.txt, written by `make nfc`): the bias of the extracted core
+settles within 2 mV in 196 ns at ss_cold, the slowest corner, and the switch opens no earlier than 7
+clock periods (219 ns) after the release. The model bench of the whole run reads the same settling
+at every corner (the N_FC margin in the corner table).
 
 The gain code can be changed while the macro is awake. The gain then settles to within 0.1 dB in
 less than 0.5 us (corner table below).
@@ -108,8 +110,9 @@ Wake-up
 .. image:: datasheet/wake.png
    :alt: output tone envelope after the release of PD
 
-The plot shows the output tone at code 7 after a long sleep, with the sequencer in the loop. The
-tone is within 1 dB of its final level 0.25 us after PD falls at tt. The corner table gives the
+The plot shows the output tone at code 7 after a long sleep and again after a 12 ns PD pulse, with
+the sequencer in the loop (tt, extracted). The tone is within 1 dB of its final level 0.25 us after
+the first release and 0.13 us after the pulse. The corner table gives the
 figure for this wake-up, for the wake-up after a 12 ns PD pulse, and for a wake-up at code 1, where
 the aux bias recharges at one LSB.
 

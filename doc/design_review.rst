@@ -26,8 +26,9 @@ erodes a margin or a figure the datasheet promises.
        or RST_N until FC opens.
      - pd bench at every corner with CLK running and the sequencer as its routed netlist of kit
        cells; gated-clock edges in sleep and while active counted by the logic bench (both 0). The
-       flow's first clock tree buffered CLK ahead of the gate: 5.8 uA at ff_hot from the sequencer
-       alone, so the tree is built on the gated clock only (0.7 uA).
+       flow's first clock tree buffered CLK ahead of the gate: 5.8 uA at ff, 1.32 V, 85 C from the
+       sequencer alone (a scratch ngspice deck of its routed cells), so the tree is built on the
+       gated clock only (0.70 uA in that deck, 0.73 uA in the pd bench of the CI run).
    * - R2
      - serious
      - The aux load taken as part of Cgs: Re(Zin) near 18 ohm and S11 near -5 dB on every code.

@@ -193,7 +193,7 @@ def noise_figure(w, c, d, f0, temp_c):
     temp = temp_c + 273.15
     m1, m3 = d["m1"], d["m3"]
     state = solve(w, c, d, f0)
-    z_in, z_g1, z_rfin, z_c0 = input_impedance(w, c, d, f0)
+    z_c0 = input_impedance(w, c, d, f0)[3]
     gm_total = state["gm_total"]
     h = gm_total * gate_transfer(w, c, d, f0)
     shunt = gate_shunt(w, c, d, state["miller1"], state["miller3"])
@@ -227,7 +227,7 @@ def iip3_dbm(w, c, d, f0):
     each referred to v(g1), A^2 = 4/3*|G1/G3| at g1, then back to the source."""
     state = solve(w, c, d, f0)
     a1, a3, alpha1, alpha3 = state["a1"], state["a3"], state["alpha1"], state["alpha3"]
-    g1 = alpha1 * d["m1"]["gm"] * a1 + alpha3 * d["m3"]["gm"] * a3
+    g1 = state["gm_total"]
     g3 = alpha1 * d["m1"]["gm3"] * a1 ** 3 + alpha3 * d["m3"]["gm3"] * a3 ** 3
     if abs(g3) == 0:
         return math.inf

@@ -44,26 +44,24 @@ def validate(data, source="parameters"):
         raise ParameterError(f"{source}: missing {', '.join(missing)}")
     _number(data["temp_c"], f"{source}: temp_c")
     _number(data["f0_hz"], f"{source}: f0_hz")
-    circuit = data["circuit"]
-    if not isinstance(circuit, dict):
-        raise ParameterError(f"{source}: circuit is not an object")
-    for key in CIRCUIT_KEYS:
-        if key not in circuit:
-            raise ParameterError(f"{source}: circuit lacks {key}")
-        _number(circuit[key], f"{source}: circuit.{key}")
+    _require(data["circuit"], CIRCUIT_KEYS, f"{source}: circuit")
     codes = data["codes"]
     if not isinstance(codes, list) or len(codes) != N_CODES:
         raise ParameterError(f"{source}: codes must list {N_CODES} gain codes")
     for k, code in enumerate(codes):
         for device, keys in DEVICE_KEYS.items():
-            block = code.get(device) if isinstance(code, dict) else None
-            if not isinstance(block, dict):
-                raise ParameterError(f"{source}: code {k} lacks {device}")
-            for key in keys:
-                if key not in block:
-                    raise ParameterError(f"{source}: code {k} {device} lacks {key}")
-                _number(block[key], f"{source}: code {k} {device}.{key}")
+            _require(code.get(device) if isinstance(code, dict) else None, keys, f"{source}: code {k} {device}")
     return data
+
+
+def _require(block, keys, where):
+    """block is an object holding a finite number under every key."""
+    if not isinstance(block, dict):
+        raise ParameterError(f"{where} is missing or not an object")
+    for key in keys:
+        if key not in block:
+            raise ParameterError(f"{where} lacks {key}")
+        _number(block[key], f"{where}.{key}")
 
 
 def load(path):

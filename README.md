@@ -9,7 +9,8 @@ corner, the sequencer's routed cells included, and the sequencer (SystemVerilog,
 through d_cosim in the wake-up benches) fast-charges the bias on wake-up. The core is drawn (353.5 x
 140 um, 0.049 mm^2) and every bench runs on its extracted netlist. A Python model, with its
 parameters from block simulations of the extracted core, gives gain, NF, S11 and IIP3 per code and
-agrees with the transistors' gain within 0.4 dB. doc/datasheet.rst is the datasheet.
+agrees with the transistors' gain within 0.4 dB. These figures are from the CI run of the Results
+section, extracted. doc/datasheet.rst is the datasheet.
 
 ```
             off-chip                 lna_core (drawn, extracted)                   on-chip, lumped
@@ -127,7 +128,8 @@ crossings`, extracted): every row is met at all six.
 - `make nfc`: the model bench at every corner, then model/n_fc.txt (generated), the N_FC that the
   bias settling needs; rtl/wake_seq.sv must carry the same value (a pytest case checks).
 - `make iip3`: the model's IIP3 on every gain code at tt, against the stretch target.
-- `make touchstone`: one .s2p file a gain code in build/touchstone, the extracted core at tt.
+- `make touchstone`: one .s2p file a gain code in build/touchstone, the extracted core at tt (both
+  read one run of the model bench at tt, `make model-tt`).
 - `make datasheet`: the datasheet's tables and plots (doc/datasheet/, generated) from the last whole
   `signoff run signoff/gayal_front.toml`.
 - `make crossings`: the short benches at six corner crossings beyond the signed-off corners (not in CI).
