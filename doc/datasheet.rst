@@ -18,6 +18,9 @@ simulations of the same extracted core at the same corner.
 .. image:: lna_core_layout.png
    :alt: layout of lna_core, 353.5 x 140 um
 
+.. image:: lna_out_layout.png
+   :alt: layout of lna_out, 58 x 36 um
+
 Pins
 ----
 

@@ -13,6 +13,4 @@ XC2 RFOUT c2r cap_cmim w=22.4u l=22.4u
 XR2 c2r VSS VSS rsil w=10u l=3u
 * RSH: about 1 kohm of rppd at RFOUT for band-edge damping (costs about 0.4 dB of gain).
 XRSH RFOUT VSS VSS rppd w=1u l=3.6u
-* Estimated wire load at RFOUT (estimate, not extracted).
-Cw_out RFOUT VSS 10f
 .ends lna_out

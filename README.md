@@ -6,18 +6,21 @@ main cascode holds the input match at one fixed bias, while an auxiliary grounde
 from the same gate through a small C_AUX and biased by a 3-bit PMOS current DAC, scales the gain with
 its current over eight codes. In power-down (PD high) it draws 1.09 uA at the fast, 1.32 V, 85 C
 corner, the sequencer's routed cells included, and the sequencer (SystemVerilog, run inside ngspice
-through d_cosim in the wake-up benches) fast-charges the bias on wake-up. The core is drawn (353.5 x
-140 um, 0.049 mm^2) and every bench runs on its extracted netlist. A Python model, with its
-parameters from block simulations of the extracted core, gives gain, NF, S11 and IIP3 per code and
-agrees with the transistors' gain within 0.4 dB. These figures are from the CI run of the Results
-section, extracted. doc/datasheet.rst is the datasheet.
+through d_cosim in the wake-up benches) fast-charges the bias on wake-up. The core (353.5 x 140 um,
+0.049 mm^2) and the output match lna_out (58 x 36 um) are drawn, and every bench runs on their
+extracted netlists. Only the sequencer's kit cells in the power-down bench stay schematic: they are
+the routed netlist as the kit's transistor-level cells, with no wiring extracted. A Python model,
+with its parameters from block simulations of the extracted core, gives gain, NF, S11 and IIP3 per
+code and agrees with the transistors' gain within 0.4 dB. These figures are from the CI run of the
+Results section, made with the core extracted and lna_out still schematic. doc/datasheet.rst is the
+datasheet.
 
 ```
             off-chip                 lna_core (drawn, extracted)                   on-chip, lumped
  50 ohm --[Lg 10.8 nH, Q30]-- RFIN --|C0|-- g1 --+-- M1 --- M2 --+
                                                  |   |src          +-- D --[Ld 4.39 nH, Q10]-- VDD
-                                                 | [Ls 2.05 nH]    |   +-- lna_out: C1 series, C2 + rsil shunt,
-                                                 +--|C_AUX|-- g3 -- M3 --- M4 --+       1 kohm shunt -- RFOUT -- 50 ohm
+                                                 | [Ls 2.05 nH]    |   +-- lna_out (drawn): C1 series, C2 + rsil shunt,
+                                                 +--|C_AUX|-- g3 -- M3 --- M4 --+               1 kohm shunt -- RFOUT -- 50 ohm
  bias: IREF --(PD break)-- Mb1 diode -- vb1 (CN) --[RB 10k, FC switch across]-- g1
        vb1 -- Mn_ref x4 (cascoded) -- PMOS DAC 1x 2x 4x (G2..G0, unused gates at VDD) -- M5 x4 diode -- vb3 --[RBA 10k]-- g3
        VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD; vb3 clamped in PD and at code 0
@@ -30,6 +33,14 @@ The layout (picture above, `make picture`) puts the main and auxiliary branches 
 left, each as four RF devices with their cascodes above, C_AUX between them, a substrate guard ring
 around each stack, and C0 at the RFIN edge. The bias block (with its 8 pF VCAS bypass) and the DAC,
 whose PMOS reference and units sit in a common-centroid array with dummies, are to the right.
+
+![layout of lna_out](doc/lna_out_layout.png)
+
+The output match lna_out is a block of its own (layout/lna_out.py, picture above at a larger scale).
+C1 is on the left with D on its top plate, and C2 is on the right with R2 (rsil) under it. C1's
+bottom plate is carried on Metal5 into the column between them, where it rises to TopMetal1 and runs
+on to C2's top plate as RFOUT. RSH (rppd) sits under that column, and a row of substrate ties along
+the bottom edge takes the lower ends of both resistors to VSS.
 
 ## Results
 
@@ -115,12 +126,33 @@ settled gain at code 7 after wake-up: 16.83 dB, 16.83 dB
 The corner crossings beyond the five signed-off corners are in doc/corner_crossings.rst (`make
 crossings`, extracted): every row is met at all six.
 
+lna_out was drawn after that run. `signoff run signoff/lna_out.toml` ends **SIGNOFF PASS**: DRC has
+no violation, LVS matches, and its loss from D, fed from the tank's 662 ohm, into 50 ohm at 2.4 GHz
+is 0.29 to 0.33 dB over the five corners (worst at ss_hot) against a limit of 1 dB. Magic extracts
+12.9 fF from RFOUT to VSS, 4.4 fF across C1 and 3.0 fF from D to VSS, where the schematic had an
+estimate of 10 fF at RFOUT. With lna_out extracted in the macro, `signoff sim signoff/gayal_front.toml
+BENCH --corner CORNER --samples 0` (one bench and corner at a time) gave the figures below beside
+those of the CI run. The match did not move, so C1 and C2 keep their values.
+
+| figure (limit) | corner | CI run, lna_out schematic | lna_out extracted |
+|---|---|---|---|
+| S11, worst of the 8 codes (dB, <= -10) | tt | -15.6 | -15.63 |
+| | ff_hot | -12.9 | -12.90 |
+| S11 at both band edges, worst code (dB, <= -10) | tt | -15.6 | -15.63 |
+| | ff_hot | -12.9 | -12.90 |
+| gain at code 7, S21 (dB, >= 10) | tt | 16.9 | 16.91 |
+| | ff_hot | 16.6 | 16.64 |
+| least mu, 0.1-10 GHz, codes 0 and 7 (>= 1) | tt | 1.085 | 1.084 |
+| | ff_cold | 1.064 | 1.064 |
+
 ## Commands
 
 - `make sim`: the whole macro at typical (tt, 1.2 V, 27 C): S11, S21, NF and power per gain code, and
-  the wake-up, as a table (the core extracted).
-- `make layout`: draws the core, build/gds/lna_core.gds, with the kit's PCells (`klayout -zz -r
-  layout/lna_core.py`); `make picture` renders doc/lna_core_layout.png from it.
+  the wake-up, as a table (the core and lna_out extracted).
+- `make layout`: draws the core and the output match, build/gds/lna_core.gds and
+  build/gds/lna_out.gds, with the kit's PCells (`klayout -zz -r layout/lna_core.py` and
+  `layout/lna_out.py`); `make picture` renders doc/lna_core_layout.png and doc/lna_out_layout.png
+  from them.
 - `make flow`: the sequencer through the stock OpenROAD flow on ihp-sg13g2 (flow/run_flow.sh, under
   a minute), and its routed netlist as kit-cell SPICE, build/flow/wake_seq_cells.sp. The committed
   copy, ip/wake_seq_cells.sp, must equal it (signoff checks); after a change to the RTL or the flow,
@@ -134,9 +166,9 @@ crossings`, extracted): every row is met at all six.
   `signoff run signoff/gayal_front.toml`.
 - `make crossings`: the short benches at six corner crossings beyond the signed-off corners (not in CI).
 - `make test`: what CI runs (`.ci/run` installs the Python packages into `.venv` and calls it): builds
-  everything from source (the sequencer's `.vvp` for d_cosim, the core's GDS, the sequencer's flow),
-  runs the model's and the measurement and layout-check tests, runs `signoff run` whole on every
-  configuration in `signoff/`, and prints `signoff/pending`.
+  everything from source (the sequencer's `.vvp` for d_cosim, the GDS of the core and lna_out, the
+  sequencer's flow), runs the model's and the measurement and layout-check tests, runs `signoff run`
+  whole on every configuration in `signoff/`, and prints `signoff/pending`.
 
 The project needs the `signoff` command (the project's sign-off tool; `signoff help`), ngspice 45 with
 XSPICE and its Icarus bridge, Icarus Verilog 13, KLayout, Magic and Netgen, OpenROAD and Yosys with
@@ -148,16 +180,16 @@ pending list, `signoff/pending`, which CI prints.
 
 | folder | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: lna_rf, lna_bias, lna_dac (drawn as lna_core), lna_out, lna_core, gayal_front, gayal_front_ms (parents), coils (lumped coil model); wake_seq_cells.sp, the sequencer's routed netlist (generated by the flow) |
-| layout/ | klayout.db scripts, one a block (lna_rf, lna_bias, lna_dac) and lna_core.py, which places and wires them; rule_check.py (LU.b and wide-metal spacing); snapshot.py (the picture) |
+| ip/ | one block a file, hand-written SPICE: lna_rf, lna_bias, lna_dac (drawn as lna_core), lna_out (drawn), lna_core, gayal_front, gayal_front_ms (parents), coils (lumped coil model); wake_seq_cells.sp, the sequencer's routed netlist (generated by the flow) |
+| layout/ | klayout.db scripts, one a block (lna_rf, lna_bias, lna_dac) and lna_core.py, which places and wires them; lna_out.py (the output match); rule_check.py (LU.b and wide-metal spacing); snapshot.py (the pictures) |
 | rtl/ | wake_seq.sv, the wake-up sequencer |
 | tb/ | the sequencer's self-checking bench and its reset test (Icarus), and run_logic.sh, the command bench "logic" |
 | flow/ | the sequencer in the stock OpenROAD flow: config.mk, wake_seq.sdc, run_flow.sh, report.py (the command bench "flow"), write_spice.py (the kit-cell netlist) |
 | model/ | the Python model: lna.py (the equations), blocks.py and extract.py (block simulations and the parameter file), parameters.py, bench.py (the command bench "model"), n_fc.py (N_FC, with its output n_fc.txt), touchstone.py, datasheet.py |
-| benches/ | the ngspice decks (sp, noise, stab, wake, wake_code1, codestep, pd, iip3), their fixtures, crossings.toml, measure.py (the figures computed in code) and sim_table.py (the table of `make sim`) |
-| signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
+| benches/ | the ngspice decks (sp, noise, stab, wake, wake_code1, codestep, pd, iip3, and out_loss for lna_out alone), their fixtures, crossings.toml, measure.py (the figures computed in code) and sim_table.py (the table of `make sim`) |
+| signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), lna_out.toml (the drawn output match), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
 | tests/ | pytest: test_model.py, test_measure.py, test_rule_check.py, test_wake_seq_cosim.py; cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
-| doc/ | datasheet.rst (with its generated tables and plots in datasheet/), design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout picture |
+| doc/ | datasheet.rst (with its generated tables and plots in datasheet/), design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout pictures |
 
 Four planted faults are built, each a slip a designer could make: Ls typed a decade too large in the
 macro top (caught by the S11 row), the bit-1 DAC unit sized as the bit-0 unit in schematic and layout
