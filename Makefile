@@ -5,7 +5,9 @@
 #   make nfc    the model bench at every corner, then model/n_fc.txt: the N_FC that the bias settling needs
 #   make iip3   the model's IIP3 on every gain code at tt
 #   make touchstone  one .s2p a gain code in build/touchstone (extracted core, tt; with iip3, one model-tt run)
-#   make datasheet   doc/datasheet/ (tables and plots) from the last whole signoff run
+#   make nf-schematic  NF of the schematic at every corner, for the datasheet's guaranteed NF
+#   make absmax the strong-input bench over burst levels at the worst code and corner of the last run
+#   make datasheet   doc/datasheet/ (tables and plots) from the last whole signoff run, nf-schematic, absmax
 #   make test   what CI runs: build from source, the measurement tests, signoff run on every
 #               configuration in signoff/, and the pending list
 SHELL := /bin/bash
@@ -13,7 +15,7 @@ PY    := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build venv layout flow picture sim crossings nfc model-tt touchstone iip3 datasheet test pytest signoff pending clean
+.PHONY: all build venv layout flow picture sim crossings nfc model-tt touchstone iip3 nf-schematic absmax datasheet test pytest signoff pending clean
 
 all: build
 
@@ -114,8 +116,23 @@ iip3: model-tt
 	@awk '/^model_iip3_c[0-7]_dbm = / { v = $$3; print $$1, v, (v >= -12 ? "meets -12 dBm" : "misses -12 dBm") }' \
 	  $(MODEL_TT)/command.log
 
+# NF at code 7 of the schematic at every corner (build/nf_schematic): the datasheet guarantees the
+# larger of it and the extracted NF.
+nf-schematic: build
+	@mkdir -p build/nf_schematic
+	@set -e; for c in $(NFC_CORNERS); do \
+	  signoff sim signoff/gayal_front.toml noise --corner $$c --samples 0 --schematic --out build/nf_schematic/$$c \
+	    > build/nf_schematic/$$c.log 2>&1 || { tail -20 build/nf_schematic/$$c.log; exit 1; }; done
+
+# The largest RF input inside every device's safe area (build/absmax/absmax.txt): the strong-input
+# bench over burst levels at the code and corner of the last whole signoff run that come nearest to
+# the card's limits.
+absmax: build
+	$(PY) benches/absmax.py build/signoff/gayal_front/spec build/absmax
+
 # The datasheet's tables and plots (doc/datasheet/, generated, committed) from the last whole
-# `signoff run signoff/gayal_front.toml` (make signoff), whose folders it reads.
+# `signoff run signoff/gayal_front.toml` (make signoff), whose folders it reads, with make nf-schematic
+# and make absmax.
 datasheet:
 	$(PY) -m model.datasheet build/signoff/gayal_front/spec "the whole signoff run of $$(date -r build/signoff/gayal_front/report.json +%Y-%m-%d)"
 

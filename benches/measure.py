@@ -9,6 +9,7 @@
                                                reads DIR/iip3.txt      (time out)
     python3 benches/measure.py stab  DIR       reads DIR/stab_c0.txt and DIR/stab_c7.txt
                                                (frequency s11re s11im s12re s12im s21re s21im s22re s22im)
+    python3 benches/measure.py strong DIR      reads DIR/strong.txt    (time, then STRONG_COLUMNS)
 
 Each file is written by the deck with `set wr_singlescale` and `set wr_vecnames`:
 a first line of column names, then one row of numbers a point. Figures are
@@ -241,6 +242,103 @@ def code_step_figures(t, src, out, code, f0=F0):
     return figures
 
 
+# Strong-input bench: the terminals (drain, gate, source, bulk) of each RF device type as columns of
+# strong.txt; "0" is VSS. The fast-charge switch is its NMOS and PMOS halves, judged as one type.
+STRONG_COLUMNS = ["src", "out", "burst", "vdd", "d", "s", "vcas", "vb1", "fc", "fcb", "g1", "d1", "g3", "d3"]
+STRONG_DEVICES = {
+    "m1": [("d1", "g1", "s", "0")],
+    "m2": [("d", "vcas", "d1", "0")],
+    "m3": [("d3", "g3", "0", "0")],
+    "m4": [("d", "vcas", "d3", "0")],
+    "fc": [("vb1", "fc", "g1", "0"), ("vb1", "fcb", "g1", "vdd")],
+}
+F_WANTED = 2.40e9
+
+
+def terminal_peaks(columns, devices=STRONG_DEVICES):
+    """Peak |Vds|, |Vgs|, |Vgd| and |Vdb| of each device type over the whole record.
+
+    Returns {device: {"vds": ..., "vgs": ..., "vgd": ..., "vdb": ...}}; a type with several
+    devices takes the largest of each.
+    """
+    n = len(columns["src"])
+    ground = np.zeros(n)
+
+    def net(name):
+        return ground if name == "0" else columns[name]
+    peaks = {}
+    for name, parts in devices.items():
+        worst = {"vds": 0.0, "vgs": 0.0, "vgd": 0.0, "vdb": 0.0}
+        for d, g, s, b in parts:
+            vd, vg, vs, vb = net(d), net(g), net(s), net(b)
+            for key, v in (("vds", vd - vs), ("vgs", vg - vs), ("vgd", vg - vd), ("vdb", vd - vb)):
+                worst[key] = max(worst[key], float(np.max(np.abs(v))))
+        peaks[name] = worst
+    return peaks
+
+
+def tone_gain_db(t, src, out, t0, t1, f0=F_WANTED):
+    """Envelope times and the f0 tone's gain 20*log10(2*A_out/A_src) over [t0, t1]."""
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 2:
+        raise MeasureError(f"no data between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    step = np.max(np.diff(t[inside]))
+    if step > 1 / (8 * f0):
+        raise MeasureError(f"time step {step:.3g} s exceeds 1/(8*f0) between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    dt = 1 / (32 * f0)
+    tu = t0 + dt * np.arange(int((t1 - t0) / dt) + 1)
+    tc, a_out = envelope(tu, np.interp(tu, t, out), f0)
+    _, a_src = envelope(tu, np.interp(tu, t, src), f0)
+    if np.any(a_src <= 0) or np.any(a_out <= 0):
+        raise MeasureError(f"no wanted tone at src or out between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    return tc, 20 * np.log10(2 * a_out / a_src)
+
+
+def strong_figures(t, columns, f0=F_WANTED, settle_s=10e-9, before_s=20e-9, final_s=50e-9, tol_db=1.0):
+    """Peaks of each RF device type and the wanted tone's recovery after the burst.
+
+    The burst is where the envelope column is above zero. gain_before_db is the wanted tone's mean
+    gain from settle_s to the burst; recovery_us is the last envelope time after the burst at which
+    the gain is more than tol_db from gain_before_db, less the burst's end (the first envelope time if
+    it never is). The gain must be back within tol_db at the record's end.
+    """
+    keep = np.concatenate((np.diff(t) != 0, [True]))
+    t = np.asarray(t, float)[keep]
+    columns = {k: np.asarray(v, float)[keep] for k, v in columns.items()}
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time has fewer than 2 points or is not increasing")
+    on = np.nonzero(columns["burst"] > 0)[0]
+    if len(on) == 0:
+        raise MeasureError("no burst in the record")
+    t_on, t_off = t[on[0]], t[on[-1]]
+    if on[-1] == len(t) - 1 or np.any(columns["burst"][on[0]:on[-1] + 1] <= 0):
+        raise MeasureError("the burst is not one interval that ends before the record")
+    if t_on - settle_s < before_s:
+        raise MeasureError(f"only {(t_on - settle_s) * 1e9:.1f} ns of wanted tone before the burst")
+    if t[-1] - t_off < 2 * final_s:
+        raise MeasureError(f"only {(t[-1] - t_off) * 1e9:.1f} ns of record after the burst")
+
+    _, before = tone_gain_db(t, columns["src"], columns["out"], settle_s, t_on, f0)
+    gain_before = float(np.mean(before))
+    tc, after = tone_gain_db(t, columns["src"], columns["out"], t_off, t[-1], f0)
+    outside = np.abs(after - gain_before) > tol_db
+    if outside[-1]:
+        raise MeasureError(f"the wanted tone is not back within {tol_db:g} dB of {gain_before:.2f} dB "
+                           f"by the record's end, {(t[-1] - t_off) * 1e6:.3f} us after the burst")
+    last = tc[np.nonzero(outside)[0][-1]] if outside.any() else tc[0]
+    gain_after = float(np.mean(after[tc >= t[-1] - final_s]))
+
+    figures = []
+    peaks = terminal_peaks(columns)
+    for name, worst in peaks.items():
+        figures += [(f"{key}_{name}_v", value) for key, value in worst.items()]
+    for key in ("vds", "vgs", "vgd", "vdb"):
+        figures.append((f"{key}_v", max(worst[key] for worst in peaks.values())))
+    figures += [("recovery_us", (last - t_off) * 1e6), ("gain_before_db", gain_before),
+                ("gain_after_db", gain_after)]
+    return figures
+
+
 def dbm(a, r=RS):
     """Power of a sine of amplitude a into r: 10*log10(a^2/(2*r) / 1 mW)."""
     return 10 * math.log10(a * a / (2 * r) / 1e-3)
@@ -355,6 +453,9 @@ def run(kind, folder, args):
             raise MeasureError("iip3 needs --f1, --f2 and --pin-dbm")
         c = read_table(p + "iip3.txt", ["time", "out"])
         return iip3_figures(c["time"], c["out"], args.f1, args.f2, args.pin_dbm, args.t_from), []
+    if kind == "strong":
+        c = read_table(p + "strong.txt", ["time"] + STRONG_COLUMNS)
+        return strong_figures(c.pop("time"), c), []
     if kind == "stab":
         return stab_figures({k: read_table(p + f"stab_c{k}.txt", STAB_COLUMNS) for k in STAB_CODES}), []
     raise MeasureError(f"unknown kind {kind}")
@@ -368,7 +469,7 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     ap = _Parser(description="bench figures from ngspice wrdata files")
-    ap.add_argument("kind", choices=["sp", "noise", "wake", "codestep", "iip3", "stab"])
+    ap.add_argument("kind", choices=["sp", "noise", "wake", "codestep", "iip3", "stab", "strong"])
     ap.add_argument("folder")
     ap.add_argument("--f1", type=float)
     ap.add_argument("--f2", type=float)

@@ -40,6 +40,13 @@ XM4a D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM4b D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM4c D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
 XM4d D VCAS d3 VSS sg13_lv_nmos w=60u l=0.13u ng=12 rfmode=1
+* MCL: D clamp, diode-connected to VDD. It conducts only when D rises about 0.7 V above VDD (Vth with
+* VDD on its source), so a -10 dBm input leaves M2 and M4 inside the card's 1.6 V Vds; four devices
+* of M3's finger style. At -40 dBm D swings 50 mV and the clamp is off.
+XMCLa D D VDD VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XMCLb D D VDD VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XMCLc D D VDD VSS sg13_lv_nmos w=60u l=0.13u ng=12
+XMCLd D D VDD VSS sg13_lv_nmos w=60u l=0.13u ng=12
 * RB: 10 kohm rppd from the bypassed VB1 to g1; large against the input tank so its noise and
 * its load on g1 stay small; with about 4 pF on g1 it is the slow part of wake-up, hence FC.
 XRB VB1 g1 VSS rppd w=0.5u l=19u

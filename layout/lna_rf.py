@@ -19,6 +19,7 @@ SWITCH_N_WIDTH = 2.0
 SWITCH_P_WIDTH = 2.0
 INVERTER_N_WIDTH = 0.5
 INVERTER_P_WIDTH = 1.0
+CLAMP_FINGERS = 12
 
 # Outline (um)
 WIDTH = 145.5
@@ -58,6 +59,12 @@ FC_RISER_X = 48.6
 FCB_LINK_X = 53.125
 TRACK_Y = {"g1": 25.0, "VB1": 25.8, "fcb": 26.6, "VSS": 27.4, "VDD": 28.2, "FC": 20.8, "fcb_gate": 20.0}
 TRACK_WIDTH = 0.4
+
+# D clamp: four devices above the bias bus, right of the D riser, in a ring of their own
+CLAMP_X = 104.0
+CLAMP_Y = 40.3
+CLAMP_D_STRAP = (CLAMP_Y + FINGER_WIDTH - 1.4, CLAMP_Y + FINGER_WIDTH - 0.3)
+CLAMP_VDD_STRAP = (CLAMP_Y + 0.3, CLAMP_Y + 1.4)
 
 # Straps, riser and bias bus
 SOURCE_TOP = ROW_Y - 1.0
@@ -419,6 +426,32 @@ def draw(layout):
     drop(canvas, FC_RISER_X, TRACK_Y["FC"], "FC")
     riser(canvas, FC_RISER_X, "FC", FC_RISER_X - 0.3)
     canvas.stack("Metal2", "Metal4", FC_RISER_X - 0.3, BUS_Y["FC"], FC_RISER_X + 0.3, BUS_Y["FC"] + BUS_WIDTH)
+
+    # D clamp: odd stripes (the inner ones) and the gates to D at the top, even stripes to VDD below
+    clamp_fet = fet("nmos", CLAMP_FINGERS * FINGER_WIDTH, CLAMP_FINGERS)
+    clamp_x, (clamp_left, clamp_right) = rf_row(canvas, clamp_fet, CLAMP_FINGERS, CLAMP_X, CLAMP_Y, "bottom")
+    for x0 in clamp_x:
+        for index in range(CLAMP_FINGERS + 1):
+            x1, x2 = stripe_x(x0, index) - STRIPE / 2, stripe_x(x0, index) + STRIPE / 2
+            if index % 2:
+                canvas.rect("Metal2", x1, CLAMP_Y + FINGER_WIDTH - STRIPE_EXIT, x2, CLAMP_Y + FINGER_WIDTH)
+                canvas.cuts("Via2", x1, CLAMP_D_STRAP[0], x2, CLAMP_D_STRAP[1], enclosure=STRIPE_ENCLOSURE)
+            else:
+                canvas.rect("Metal2", x1, CLAMP_Y, x2, CLAMP_Y + STRIPE_EXIT)
+                canvas.cuts("Via2", x1, CLAMP_VDD_STRAP[0], x2, CLAMP_VDD_STRAP[1], enclosure=STRIPE_ENCLOSURE)
+    clamp_end = clamp_x[-1] + activ_width(CLAMP_FINGERS)
+    canvas.rect("Metal3", D_RISER[1] - 0.5, CLAMP_D_STRAP[0], clamp_end, CLAMP_D_STRAP[1])
+    gate_tap(canvas, clamp_left, CLAMP_D_STRAP[0], CLAMP_D_STRAP[1], clamp_left - 0.3)
+    canvas.cuts("Via2", clamp_left - 0.3, CLAMP_D_STRAP[0], clamp_left + 0.5, CLAMP_D_STRAP[1])
+    canvas.rect("Metal3", clamp_x[0], CLAMP_VDD_STRAP[0], clamp_end, CLAMP_VDD_STRAP[1])
+    vdd_drop = clamp_end - 1.0
+    canvas.rect("Metal3", vdd_drop, BUS_Y["VDD"], clamp_end, CLAMP_VDD_STRAP[1])
+    canvas.cuts("Via3", vdd_drop, BUS_Y["VDD"], clamp_end, BUS_Y["VDD"] + BUS_WIDTH)
+    clamp_ring = (clamp_left - RING_GAP - RING_WIDTH, CLAMP_Y - 0.84 - RING_GAP - RING_WIDTH,
+                  clamp_right + RING_GAP + RING_WIDTH, CLAMP_Y + FINGER_WIDTH + 0.84 + RING_GAP + RING_WIDTH)
+    canvas.ring(*clamp_ring)
+    tie_x = clamp_ring[2] - RING_WIDTH
+    canvas.rect("Metal1", tie_x, ring_top - RING_WIDTH, clamp_ring[2], clamp_ring[1] + RING_WIDTH)
 
     # bias pins
     for name in ("FC", "VDD", "VB1"):

@@ -447,3 +447,106 @@ def test_code_step_fails_without_a_step_or_a_settled_end(tmp_path, main):
     t, src, out, code = code_step_data([(0.0, 7, 5.0, 0.0, 1e-9), (0.1e-6, 0, 3.0, 2.0, 300e-9)], 0.6e-6)
     write(tmp_path / "codestep.txt", ["time", "src", "out", "code"], (t, src, out, code))
     assert "outside 0.1 dB" in failed(main("codestep", tmp_path))
+
+
+# ---------------------------------------------------------------- strong
+F_BURST = 2.45e9
+STRONG_NETS = {"vdd": 1.2, "s": 0.05, "vcas": 0.95, "vb1": 0.5, "fc": 0.0, "fcb": 1.2, "g1": 0.5,
+               "d1": 0.4, "g3": 0.55, "d3": 0.45}
+
+
+def strong_data(drop_db=6.0, tau=30e-9, t_on=40e-9, t_off=140e-9, t_stop=400e-9, gain_db=14.0,
+                d_amp=1.0, d3_amp=0.1, g1_amp=0.3, seed=3):
+    """A record of the strong-input bench with known answers.
+
+    The wanted tone's gain is gain_db before the burst, drops by drop_db during it, and recovers as
+    1 - (1 - 10^(-drop_db/20))*exp(-x/tau) after it. D swings d_amp about VDD at the burst frequency,
+    d3 swings d3_amp in anti-phase, g1 swings g1_amp in phase with D; the other nets are constant.
+    """
+    rng = np.random.default_rng(seed)
+    h = 1 / F0 / 24
+    t = np.cumsum(np.concatenate(([0.0], rng.uniform(0.5 * h, 1.5 * h, int(t_stop / h) + 10))))
+    t = t[t <= t_stop]
+    env = np.interp(t, [0, t_on, t_on + 2e-9, t_off, t_off + 2e-9, t_stop], [0, 0, 1, 1, 0, 0])
+    burst = np.sin(2 * np.pi * F_BURST * t) * env
+    src = 6.325e-3 * np.sin(2 * np.pi * F0 * t)
+    drop = 1 - 10 ** (-drop_db / 20)
+    x = t - (t_off + 2e-9)
+    scale = np.where(t < t_on, 1.0, np.where(x < 0, 1 - drop, 1 - drop * np.exp(-np.maximum(x, 0) / tau)))
+    out = 10 ** (gain_db / 20) / 2 * scale * 6.325e-3 * np.sin(2 * np.pi * F0 * t + 0.7) + 0.3 * burst
+    cols = {k: np.full_like(t, v) for k, v in STRONG_NETS.items()}
+    cols.update(src=src, out=out, burst=env, d=1.2 + d_amp * burst, d3=0.45 - d3_amp * burst,
+                g1=0.5 + g1_amp * burst)
+    return t, cols
+
+
+def strong_names():
+    return ["time"] + measure.STRONG_COLUMNS
+
+
+def test_strong_peaks_and_recovery():
+    tau = 30e-9
+    t, cols = strong_data(tau=tau)
+    d = dict(measure.strong_figures(t, cols))
+    # D against d3: 1.2 - 0.45 plus both swings
+    assert d["vds_m4_v"] == pytest.approx(0.75 + 1.1, abs=2e-3)
+    assert d["vds_m2_v"] == pytest.approx(0.8 + 1.0, abs=2e-3)
+    assert d["vds_v"] == d["vds_m4_v"]
+    assert d["vgd_m4_v"] == pytest.approx(1.2 + 1.0 - 0.95, abs=2e-3)
+    assert d["vdb_m2_v"] == pytest.approx(2.2, abs=2e-3) and d["vdb_v"] == d["vdb_m2_v"]
+    # M1: gate g1 against source s, and against d1
+    assert d["vgs_m1_v"] == pytest.approx(0.45 + 0.3, abs=2e-3)
+    assert d["gain_before_db"] == pytest.approx(14.0, abs=0.05)
+    assert d["gain_after_db"] == pytest.approx(14.0, abs=0.1)
+    expected = tau * math.log((1 - 10 ** (-6 / 20)) / (1 - 10 ** (-1 / 20)))
+    assert d["recovery_us"] == pytest.approx(expected * 1e6, abs=2e-3)
+
+
+def test_strong_worst_device_both_orders():
+    """The judged peak is the larger of unequal device peaks whichever device holds it."""
+    t, cols = strong_data(d_amp=0.6, d3_amp=0.0)
+    cols["d1"] = cols["d1"] - 0.3  # M2 now sees more than M4
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vds_m2_v"] > d["vds_m4_v"] and d["vds_v"] == d["vds_m2_v"]
+    t, cols = strong_data(d_amp=0.6, d3_amp=0.2)
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vds_m4_v"] > d["vds_m2_v"] and d["vds_v"] == d["vds_m4_v"]
+
+
+@pytest.mark.parametrize("half", ["n", "p"])
+def test_strong_switch_takes_its_worse_half(half):
+    t, cols = strong_data()
+    if half == "n":
+        cols["fc"] = np.full_like(t, -0.9)  # NMOS half: |Vgs| = 0.5 + 0.3 + 0.9
+        expected = 1.7
+    else:
+        cols["fcb"] = np.full_like(t, 2.4)  # PMOS half: |Vgs| = 2.4 - 0.5 + 0.3
+        expected = 2.2
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vgs_fc_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_strong_cli_and_slow_recovery_fails(tmp_path, main):
+    t, cols = strong_data()
+    write(tmp_path / "strong.txt", strong_names(), [t] + [cols[n] for n in measure.STRONG_COLUMNS])
+    rc, figs, err = cli("strong", tmp_path)
+    assert rc == 0 and err == "", err
+    assert values(figs, "recovery_us")[0] > 0
+    t, cols = strong_data(tau=2e-6)
+    write(tmp_path / "strong.txt", strong_names(), [t] + [cols[n] for n in measure.STRONG_COLUMNS])
+    assert "not back within 1 dB" in failed(main("strong", tmp_path))
+
+
+def test_strong_bad_records_fail(tmp_path, main):
+    t, cols = strong_data()
+    names = [n for n in measure.STRONG_COLUMNS if n != "d3"]
+    write(tmp_path / "strong.txt", ["time"] + names, [t] + [cols[n] for n in names])
+    assert "missing column d3" in failed(main("strong", tmp_path))
+    cols["burst"] = np.zeros_like(t)
+    write(tmp_path / "strong.txt", strong_names(), [t] + [cols[n] for n in measure.STRONG_COLUMNS])
+    assert "no burst" in failed(main("strong", tmp_path))
+    t, cols = strong_data(t_off=390e-9)
+    write(tmp_path / "strong.txt", strong_names(), [t] + [cols[n] for n in measure.STRONG_COLUMNS])
+    assert "after the burst" in failed(main("strong", tmp_path))
+    (tmp_path / "strong.txt").write_text("time src\n0 x\n")
+    failed(main("strong", tmp_path))

@@ -1,0 +1,57 @@
+* Bench fixture of gayal-front's strong-input decks (strong, strong_code0): the macro awake at a fixed
+* code with the bias settled in the operating point, a -40 dBm wanted tone at 2.40 GHz, and a
+* -10 dBm burst at 2.45 GHz (pin_burst) from t_on to t_off with 2 ns ramps, both from 50 ohm through
+* the off-chip Lg; RFOUT into 50 ohm. The swing at D is steady 10 ns into the burst. The deck gives the
+* code pins (g2s, g1s, g0s).
+* Inner nets are named as Magic extracts them (xrf_d1 for the schematic's xrf.d1), so the deck runs
+* on the extracted core only.
+* Writes strong.txt for benches/measure.py: the wanted tone's EMF, RFOUT, the burst envelope and the
+* terminals of M1-M4 and the fast-charge switch.
+.include ../ip/gayal_front.sp
+.include bench_supply.sp
+.param vdd=1.2
+.param pin_burst=-10
+.param t_on=35n t_off=75n t_stop=200n
+.csparam t_end={t_stop}
+* -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
+VS vs 0 dc 0 sin(0 6.325m 2.40e9)
+VENV env 0 pwl(0 0 {t_on} 0 {t_on+2n} 1 {t_off} 1 {t_off+2n} 0)
+BBURST vb vs v = v(env)*sqrt(0.4*pow(10, pin_burst/10))*sin(2*3.14159265358979*2.45e9*time)
+RS vb p1 50
+XLG p1 rfin coil l=10.8n q=30
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+RL rfout 0 50
+VPD pd 0 0
+VFC fc 0 0
+RG2 g2s g2 200
+RG1 g1s g1 200
+RG0 g0s g0 200
+.save v(vs) v(env) v(rfout) v(vdds) v(xdut.d) v(xdut.src) v(xdut.xcore.vcas) v(xdut.xcore.vb1)
++ v(xdut.xcore.fci) v(xdut.xcore.xrf_g1) v(xdut.xcore.xrf_d1) v(xdut.xcore.xrf_g3)
++ v(xdut.xcore.xrf_d3) v(xdut.xcore.xrf_fcb)
+* Trapezoidal integration at reltol 1e-3 with KLU, as in the wake decks, and a 10 ps step for the peaks.
+* Gear at reltol 1e-3 stopped with 'timestep too small' as the burst reached full swing, and trap at
+* reltol 1e-4 stopped at the first step at ff_cold with the D clamp in (scratch copies, extracted core).
+.options method=trap reltol=1e-3 klu
+.control
+set num_threads=1
+tran 10p $&t_end 0 10p
+let src = v(vs)
+let out = v(rfout)
+let burst = v(env)
+let vdd = v(vdds)
+let d = v(xdut.d)
+let s = v(xdut.src)
+let vcas = v(xdut.xcore.vcas)
+let vb1 = v(xdut.xcore.vb1)
+let fc = v(xdut.xcore.fci)
+let fcb = v(xdut.xcore.xrf_fcb)
+let g1 = v(xdut.xcore.xrf_g1)
+let d1 = v(xdut.xcore.xrf_d1)
+let g3 = v(xdut.xcore.xrf_g3)
+let d3 = v(xdut.xcore.xrf_d3)
+set wr_singlescale
+set wr_vecnames
+wrdata strong.txt src out burst vdd d s vcas vb1 fc fcb g1 d1 g3 d3
+.endc
+.end
