@@ -103,7 +103,7 @@ SWEEP_START, SWEEP_STOP, SWEEP_POINTS = 2.0e9, 2.8e9, 33
 
 # node voltages read from the macro's operating point, by the nets of the extracted core
 OP_NODES = {"g1": netlist.GATE, "src": netlist.SOURCE, "d1": netlist.MAIN_DRAIN, "d": netlist.DRAIN,
-            "g3": netlist.AUX_GATE, "d3": netlist.AUX_DRAIN, "vcas": netlist.CASCODE_GATE}
+            "g3": netlist.AUX_GATE, "d3": netlist.AUX_DRAIN, "vcas": netlist.CASCODE_GATE, "vdd": netlist.SUPPLY}
 
 
 def macro_run(header, netlist_path, folder):
@@ -113,7 +113,12 @@ def macro_run(header, netlist_path, folder):
     top, lg = macro_top(netlist_path)
     probes = []
     for key, net in OP_NODES.items():
-        path = f"xdut.{net.lower()}" if net in (netlist.SOURCE, netlist.DRAIN) else f"xdut.xcore.{net}"
+        if net == netlist.SUPPLY:
+            path = "vdd"
+        elif net in (netlist.SOURCE, netlist.DRAIN):
+            path = f"xdut.{net.lower()}"
+        else:
+            path = f"xdut.xcore.{net}"
         probes += [f"  let v_{key} = v({path})", f"  echo MODEL v_{key}_c$k $&v_{key}"]
     deck = f"""* model: the macro's operating point and S-parameters at 2.4 GHz on every code
 .include {header}
@@ -180,12 +185,12 @@ def _instance_line(name, d, g, s, p):
 def _bias(role, op):
     """(Vg, Vs, Vd) of a finger of `role` at the operating point `op` of one code."""
     nets = {"m1": ("g1", "src", "d1"), "m2": ("vcas", "d1", "d"), "m3": ("g3", None, "d3"),
-            "m4": ("vcas", "d3", "d")}[role]
+            "m4": ("vcas", "d3", "d"), "clamp": ("d", "vdd", "d")}[role]
     return tuple(0.0 if n is None else op[n] for n in nets)
 
 
 def device_run(header, groups, ops, folder):
-    """Each finger group of M1..M4 alone at each code's bias: its 3x3 Y-parameters at 2.4 GHz (gate,
+    """Each finger group of M1..M4 and the clamp alone at each code's bias: its 3x3 Y-parameters at 2.4 GHz (gate,
     drain and source driven in turn, the other terminals held), and for M1 and M3 Id against Vgs
     around the bias (for the Taylor coefficients)."""
     lines, names = [], []

@@ -22,6 +22,8 @@ from model import lna, parameters  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 OUT = os.path.join(ROOT, "doc", "datasheet")
+NF_SCHEMATIC = os.path.join(ROOT, "build", "nf_schematic")
+ABSMAX = os.path.join(ROOT, "build", "absmax", "absmax.txt")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 CODES = range(8)
 STRETCH_IIP3_DBM = -12.0
@@ -86,22 +88,26 @@ def per_code_table(run):
     sp, noise = figures(f"{run}/sp/tt"), figures(f"{run}/noise/tt")
     model, iip3 = figures(f"{run}/model/tt"), figures(f"{run}/iip3/tt")
     two_tone = one(iip3, "iip3_c7_dbm", "iip3/tt")
+    schematic = figures(schematic_noise("tt"))
     rows, plot = [], {"nf": [], "nf_model": [], "iip3_model": []}
     for k in CODES:
         s11 = one(sp, f"s11_c{k}_db", "sp/tt")
         s21 = one(sp, f"gain_c{k}_db", "sp/tt")
         p_mw = one(sp, f"p_c{k}_mw", "sp/tt")
         nf = one(noise, f"nf_c{k}_db", "noise/tt")
+        nf_schematic = one(schematic, f"nf_c{k}_db", "nf_schematic/tt")
         iip3_model = one(model, f"model_iip3_c{k}_dbm", "model/tt")
         gain_model = one(model, f"model_gain_c{k}_db", "model/tt")
-        rows.append([k, f"{s11:.1f}", f"{s21:.2f}", f"{gain_model:.2f}", f"{nf:.2f}",
+        rows.append([k, f"{s11:.1f}", f"{s21:.2f}", f"{gain_model:.2f}", f"{nf:.2f}", f"{nf_schematic:.2f}",
+                     f"{max(nf, nf_schematic):.2f}",
                      f"{iip3_model:.1f}" + (f" ({two_tone:.1f})" if k == 7 else ""), f"{p_mw:.2f}",
                      f"{fom_db(s21, nf, iip3_model, p_mw):.1f}"])
         plot["nf"].append(nf)
         plot["nf_model"].append(one(model, f"model_nf_c{k}_db", "model/tt"))
         plot["iip3_model"].append(iip3_model)
     plot["iip3_two_tone"] = two_tone
-    header = ["code", "S11 (dB)", "S21 (dB)", "S21, model (dB)", "NF (dB)", "IIP3, model (dBm)",
+    header = ["code", "S11 (dB)", "S21 (dB)", "S21, model (dB)", "NF (dB)", "NF, schematic (dB)",
+              "NF, guaranteed (dB)", "IIP3, model (dBm)",
               "P (mW)", "FoM (dB)"]
     return list_table("Per gain code at tt (1.2 V, 27 C)", header, rows), plot
 
@@ -115,6 +121,10 @@ def corner_table(run):
             ("least gain step (dB)", "sp", lambda f, d: min(every(f, "gain_step_db", d)), "{:.2f}", ">= 0.2"),
             ("gain span, code 0 to 7 (dB)", "sp", lambda f, d: one(f, "gain_span_db", d), "{:.2f}", ">= 5"),
             ("NF at code 7 (dB)", "noise", lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
+            ("NF at code 7, schematic (dB)", None, lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
+            ("NF at code 7, guaranteed (dB)", "noise",
+             lambda f, d: max(one(f, "nf_c7_db", d), one(figures(schematic_noise(corner_of(d))), "nf_c7_db", d)),
+             "{:.2f}", "<= 4.5"),
             ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: nth(f, "settle_us", d, 0),
              "{:.2f}", "<= 1"),
             ("wake-up after a 12 ns PD pulse (us)", "wake", lambda f, d: nth(f, "settle_us", d, 1), "{:.2f}",
@@ -132,13 +142,60 @@ def corner_table(run):
             ("model S21 error, worst code (dB)", "model", lambda f, d: max(every(f, "gain_err_db", d)), "{:.2f}",
              "<= 1 at tt"),
             ("N_FC margin (ns)", "model", lambda f, d: one(f, "nfc_margin_ns", d), "{:.1f}", ">= 0")]
+    for bench, code in (("strong", 7), ("strong_code0", 0)):
+        spec += [(f"-10 dBm burst, code {code}: peak Vds of M1-M4 and FC (V)", bench,
+                  lambda f, d: one(f, "vds_v", d), "{:.2f}", "<= 1.6"),
+                 (f"-10 dBm burst, code {code}: peak Vgs (V)", bench, lambda f, d: one(f, "vgs_v", d), "{:.2f}",
+                  "<= 1.6"),
+                 (f"-10 dBm burst, code {code}: peak Vgd (V)", bench, lambda f, d: one(f, "vgd_v", d), "{:.2f}",
+                  "<= 1.6"),
+                 (f"-10 dBm burst, code {code}: peak drain-bulk (V)", bench, lambda f, d: one(f, "vdb_v", d),
+                  "{:.2f}", "card 1.6, see text"),
+                 (f"-10 dBm burst, code {code}: recovery to 1 dB (us)", bench,
+                  lambda f, d: one(f, "recovery_us", d), "{:.3f}", "<= 1")]
     for label, bench, pick, form, limit in spec:
         row = [label, limit]
         for corner in CORNERS:
-            folder = f"{run}/{bench}/{corner}"
+            folder = f"{run}/{bench}/{corner}" if bench else schematic_noise(corner)
             row.append(form.format(pick(figures(folder), folder)) if os.path.isdir(folder) else "")
         rows.append(row)
     return list_table("Over the corners of the specification table", ["figure", "limit"] + list(CORNERS), rows)
+
+
+def schematic_noise(corner):
+    """The folder of make nf-schematic's run at a corner."""
+    folder = os.path.join(NF_SCHEMATIC, corner, "spec", "noise", corner)
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: missing (run make nf-schematic)")
+    return folder
+
+
+def corner_of(folder):
+    return os.path.basename(folder)
+
+
+def absmax_table():
+    """The strong-input sweep of make absmax: peaks per burst level, and the largest safe level."""
+    if not os.path.isfile(ABSMAX):
+        raise DatasheetError(f"{ABSMAX}: missing (run make absmax)")
+    with open(ABSMAX) as f:
+        lines = [ln.split() for ln in f if ln.strip() and not ln.startswith("#")]
+    rows, largest = [], None
+    for fields in lines:
+        if fields[0] == "absmax_dbm":
+            largest = (float(fields[2]), fields[4], fields[5])
+        elif fields[1:] == ["run", "failed"]:
+            rows.append([fields[0], "run failed", "", "", ""])
+        elif len(fields) == 5:
+            rows.append(fields)
+        else:
+            raise DatasheetError(f"{ABSMAX}: cannot read '{' '.join(fields)}'")
+    if largest is None or not rows:
+        raise DatasheetError(f"{ABSMAX}: no absmax_dbm line or no level")
+    title = (f"Strong input at code {largest[1]}, {largest[2]}: largest RF input inside the safe area "
+             f"{largest[0]:g} dBm")
+    return list_table(title, ["burst at RFIN (dBm)", "peak Vds (V)", "peak Vgs (V)", "peak Vgd (V)",
+                              "peak drain-bulk (V)"], rows), largest
 
 
 def mismatch_table(run):
@@ -253,7 +310,8 @@ def main(run, label):
     codes, plot = per_code_table(run)
     text = [f".. Generated by model/datasheet.py from {label}; do not edit (make datasheet).", "",
             ".. _per-code:", "", codes, ".. _corners:", "", corner_table(run), ".. _mismatch:", "",
-            mismatch_table(run), ".. _band-edges:", "", band_edge_table(run)]
+            mismatch_table(run), ".. _band-edges:", "", band_edge_table(run), ".. _absolute-maximum:", "",
+            absmax_table()[0]]
     with open(os.path.join(OUT, "tables.rst"), "w") as f:
         f.write("\n".join(text))
     plot_s_parameters(run)

@@ -59,6 +59,13 @@ def cascode(values, fingers, role, k, w):
             "gr": -y["sd"].real, "cr": -y["sd"].imag / w, "gdd": y["dd"].real, "cdd": y["dd"].imag / w}
 
 
+def clamp(values, fingers, k, w):
+    """The D clamp as one admittance from D to VDD: gate and drain driven together."""
+    y = _summed(values, fingers, "clamp", k)
+    y_d = y["gg"] + y["gd"] + y["dg"] + y["dd"]
+    return {"gdd": y_d.real, "cdd": y_d.imag / w}
+
+
 def wiring(core, out):
     """Extracted capacitance at the nodes of the signal path; couplings that the model places between
     two of its nodes are kept apart, the rest is taken to ground."""
@@ -98,7 +105,8 @@ def extract(header, netlist_path, folder, corner, temp_c):
         codes.append({"m1": common_source(values, noise, groups["m1"], "m1", k, w, temp_c),
                       "m3": common_source(values, noise, groups["m3"], "m3", k, w, temp_c),
                       "m2": cascode(values, groups["m2"], "m2", k, w),
-                      "m4": cascode(values, groups["m4"], "m4", k, w)})
+                      "m4": cascode(values, groups["m4"], "m4", k, w),
+                      "clamp": clamp(values, groups["clamp"], k, w)})
     parameters = {"corner": corner, "temp_c": temp_c, "f0_hz": blocks.F0, "circuit": circuit, "codes": codes}
     transistors = []
     for op in ops:

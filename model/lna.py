@@ -87,9 +87,10 @@ def cascode_output(w, lower, cascode, c_node):
 
 
 def drain_admittance(w, c, d, f0):
-    """Everything at D: Ld, both cascodes, wiring, and lna_out with its load."""
+    """Everything at D: Ld, both cascodes, the clamp, wiring, and lna_out with its load."""
     z_out, _ = output_network(w, c)
     return (1 / coil(w, c["ld"], c["q_ld"], f0) + 1j * w * c["c_d"] + 1 / z_out
+            + d["clamp"]["gdd"] + 1j * w * d["clamp"]["cdd"]
             + cascode_output(w, d["m1"], d["m2"], c["c_d1"]) + cascode_output(w, d["m3"], d["m4"], c["c_d3"]))
 
 

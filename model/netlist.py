@@ -12,6 +12,7 @@ SOURCE = "SRC"
 DRAIN = "D"
 CASCODE_GATE = "vcas"
 GROUND = "VSS"
+SUPPLY = "VDD"
 
 # role: (gate net, source net, drain net)
 ROLES = {
@@ -19,6 +20,7 @@ ROLES = {
     "m2": (CASCODE_GATE, MAIN_DRAIN, DRAIN),
     "m3": (AUX_GATE, GROUND, AUX_DRAIN),
     "m4": (CASCODE_GATE, AUX_DRAIN, DRAIN),
+    "clamp": (DRAIN, SUPPLY, DRAIN),
 }
 
 
@@ -64,7 +66,8 @@ def _nodes(words):
 
 
 def rf_devices(core):
-    """Finger groups of M1..M4: {role: [(count, instance parameters with as/ps on the source side)]}."""
+    """Finger groups of M1..M4 and the D clamp: {role: [(count, instance parameters with as/ps on the
+    source side)]}."""
     found = {role: Counter() for role in ROLES}
     for words in core["elements"]:
         nodes = _nodes(words)

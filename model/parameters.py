@@ -7,12 +7,13 @@ import math
 # (gm2, gm3: Id = gm*v + gm2*v^2 + gm3*v^3 about the bias), the gate capacitances with the other
 # terminals held, gate resistance, drain conductance and capacitance, and gamma (drain noise over
 # 4kT*gm). The cascodes are read at their source: gs and cs load the node below, gt and ct carry its
-# current to D (y_ds = -(gt + jw*ct)).
+# current to D (y_ds = -(gt + jw*ct)). The D clamp is one admittance from D to VDD.
 DEVICE_KEYS = {
     "m1": ("gm", "gm2", "gm3", "cgs", "cgd", "cgb", "rg", "gds", "cdd", "gamma"),
     "m3": ("gm", "gm2", "gm3", "cgs", "cgd", "cgb", "rg", "gds", "cdd", "gamma"),
     "m2": ("gs", "cs", "gt", "ct", "gr", "cr", "gdd", "cdd"),
     "m4": ("gs", "cs", "gt", "ct", "gr", "cr", "gdd", "cdd"),
+    "clamp": ("gdd", "cdd"),
 }
 # Coils (series L and R for Q at 2.4 GHz), the kit's MIMs and resistors as simulated alone, and the
 # extracted wiring capacitance of the nodes of the signal path.

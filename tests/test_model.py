@@ -27,7 +27,7 @@ def single_branch():
                "c_out": TINY, "rb": 1e30, "c_rfin": TINY, "c_g1": 0.0, "c_g1_src": 0.0, "c_g1_g3": 0.0,
                "c_g1_rfin": 0.0, "c_src": TINY, "c_g3": 0.0, "c_d1": 0.0, "c_d3": 0.0,
                "c_d": 1 / (W0 ** 2 * 1e-9)}
-    code = {"m1": device, "m3": aux, "m2": dict(ideal), "m4": dict(ideal)}
+    code = {"m1": device, "m3": aux, "m2": dict(ideal), "m4": dict(ideal), "clamp": {"gdd": 0.0, "cdd": 0.0}}
     return {"corner": "hand", "temp_c": 16.85, "f0_hz": F0, "circuit": circuit,
             "codes": [copy.deepcopy(code) for _ in range(8)]}
 
@@ -120,6 +120,7 @@ def test_netlist_reader_on_a_small_core():
     assert groups["m1"] == [(2, {"ad": "0.95p", "pd": "5.38u", "as": "1.7p", "ps": "10.68u", "w": "5u",
                                  "l": "0.13u", "pre_layout": "0", "rfmode": "1"})]
     assert [n for n, _ in groups["m2"]] == [1] and [n for n, _ in groups["m4"]] == [1]
+    assert [n for n, _ in groups["clamp"]] == [2]
     rest, apart = netlist.wiring_capacitance(core, "xrf_g1", ("SRC", "xrf_g3", "RFIN"))
     assert rest == pytest.approx(13e-15)
     assert apart == pytest.approx({"SRC": 2e-15, "xrf_g3": 1e-15, "RFIN": 0.0})
