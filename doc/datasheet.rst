@@ -3,17 +3,18 @@ gayal-front: 2.4 GHz power-scalable LNA macro
 
 gayal-front is the low-noise amplifier of an IoT receiver for the 2.400-2.4835 GHz band, in IHP
 SG13G2 with its 1.2 V MOS. It holds the input match below -10 dB on all eight gain codes while its
-supply current, and with it the gain, scales from about 2 mW at code 0 to about 8 mW at code 7. An
+supply current, and with it the gain, scales from about 1.8 mW at code 0 to about 8 mW at code 7. An
 inductively degenerated cascode sets the match at one fixed bias. An auxiliary grounded-source
 cascode, fed from the same gate through a small coupling capacitor, adds transconductance in steps
 set by a 3-bit current DAC. Between packets the macro sleeps at about a microampere at worst and
 wakes in a quarter of a microsecond, with a small sequencer that fast-charges the bias.
 
 Every figure in this datasheet comes from one whole `signoff run signoff/gayal_front.toml`, whose
-date and label head the generated tables. The core is simulated as extracted from its layout
-(capacitance only), lna_out from its schematic, and the coils as lumped L-R models with their Q at
-2.4 GHz. Figures marked "model" come from the Python model (model/), whose parameters come from block
-simulations of the same extracted core at the same corner.
+date and label head the generated tables, and from two make targets run on the same netlists after it
+(`make nf-schematic` and `make absmax`). The core and lna_out are simulated as extracted from their
+layouts (capacitance only), and the coils as lumped L-R models with their Q at 2.4 GHz. Figures
+marked "model" come from the Python model (model/), whose parameters come from block simulations of
+the same extracted core at the same corner.
 
 .. image:: lna_core_layout.png
    :alt: layout of lna_core, 353.5 x 140 um
@@ -99,6 +100,11 @@ Receiver Optimizations" (Section III), with the model's IIP3.
 .. image:: datasheet/nf_iip3.png
    :alt: NF and IIP3 against gain code
 
+The guaranteed NF is the larger of the extracted and the schematic figure at each corner, because
+signoff simulates each extracted RF finger as its own device, which divides the RF card's 40 ohm gate
+resistance a device by the finger count, and capacitance-only extraction adds none for the drawn
+gate feed, so the extracted NF reads low.
+
 The model's S21 stays within a few tenths of a dB of the transistors on every code (the corner
 table gives the worst code at each corner). Its NF reads 0.2 to 0.5 dB above .noise, because it takes
 the losses of Lg and Ls and the whole gate resistance of M1 as if they were in series with the source,
@@ -106,6 +112,27 @@ and it leaves out the correlation of the induced gate noise. Its IIP3 is a weakl
 It sums the third-order terms of M1 and M3 at the gate and leaves out the second-order interaction
 through the source degeneration, so it reads about 1 dB below the two-tone transistor run at code 7.
 Every code stays above the stretch target of -12 dBm in the model (`make iip3` prints the sweep).
+
+Strong input
+------------
+
+A diode-connected clamp from D to VDD keeps the cascodes inside the sg13_lv card's safe area when a
+strong signal reaches the input. The corner table gives, for a -10 dBm burst at 2.45 GHz beside a
+-40 dBm wanted tone at 2.40 GHz (the strong benches, codes 7 and 0), the peak Vds, Vgs and Vgd over
+M1 to M4 and the fast-charge switch against the card's 1.6 V, and the time after the burst until
+the wanted tone is back within 1 dB of its gain before it. The clamp conducts once D rises about
+0.7 V above VDD, so it is off for wanted signals and compresses only strong ones.
+
+The peak drain-bulk voltage is printed beside the card's VDB_MAX of 1.6 V and not judged. That
+figure is the threshold of the models' safe-operating-area check, which the kit also puts on its
+thick-oxide card, whose drain sits at 3 V in normal use. The kit's n+ to substrate diode model
+breaks down at 11.6 V.
+
+The absolute-maximum table below comes from `make absmax`: the strong bench at the code and corner
+of the whole run that come nearest to a limit, over rising burst levels. The largest RF input at
+which every device stays inside its limits is the absolute maximum RF input of the macro.
+
+.. include:: datasheet/absmax.rst
 
 Wake-up
 -------

@@ -3,9 +3,10 @@ gayal-front: design review table
 
 Each row is a fault found by a review, with its failing case, its severity, the fix (or the reason
 for none) and the bench or run that covers it. R1-R9 come from the review of the plan, S1-S3 from
-the review of the first circuit by reading, and L1-L5 from the review of the first landed design,
-which re-ran the project's decks from a clean clone. Benches are those of
-``signoff/gayal_front.toml`` and ``signoff/lna_core.toml``; "every corner" means the five corners of
+the review of the first circuit by reading, L1-L5 from the review of the first landed design,
+which re-ran the project's decks from a clean clone, and P1-P5 from the review of the signed-off
+design, which also ran cases beyond the benches (a strong input among them). Benches are those of
+``signoff/gayal_front.toml``, ``signoff/lna_core.toml`` and ``signoff/lna_out.toml``; "every corner" means the five corners of
 the specification table. Severity is serious where the case fails a binding row, moderate where it
 erodes a margin or a figure the datasheet promises.
 
@@ -131,3 +132,46 @@ erodes a margin or a figure the datasheet promises.
        (the kit gives each device its own length error); DAC scaled four times. Extracted, 40
        samples at ss_hot: 5.7% sigma of the aux current, 40 of 40 meet S11 and gain.
      - mismatch rows mc_yield and mc_monotonic at ss_hot, extracted.
+   * - P1
+     - serious
+     - A -10 dBm burst at 2.45 GHz beside a -40 dBm wanted tone, code 7, tt, extracted: D swings
+       0.12-2.36 V and the cascodes see Vds up to 1.64 V (M2) and 1.75 V (M4) against the sg13_lv
+       card's VDS_MAX of 1.6 V.
+     - A diode-connected NMOS clamp from D to VDD (240 um in four devices, drawn in lna_rf) limits
+       the swing above VDD. Its gate puts about 0.17 pF on D, so Ld went from 4.39 to 3.6 nH to
+       recentre the drain, for 0.4 dB of gain at code 7 (16.52 dB at tt, sp, extracted). M4 then
+       sees 1.34 V at tt. Thick-oxide cascodes were studied and rejected (doc/failures).
+     - strong and strong_code0 benches at every corner, rows ``strong_vds``, ``strong_vgs``,
+       ``strong_vgd`` and ``strong_recovery`` for each code; ``make absmax`` for the datasheet's
+       largest safe input. The drain-bulk peak is printed beside the card's VDB_MAX (a stretch row,
+       below).
+   * - P2
+     - moderate
+     - The two layout-rule rows of signoff/lna_core.toml could not run there (an analog command
+       bench must read a netlist) and stood as pending 'tool:' rows.
+     - The rule bench is a ``no_corners`` command bench of the models configuration and measures
+       both drawn blocks.
+     - rows ``lub`` and ``wide_space`` in signoff/gayal_front.toml.
+   * - P3
+     - moderate
+     - lna_out had no layout, so every analog row was met with the output match on its schematic.
+     - lna_out drawn (layout/lna_out.py) with its own configuration, DRC, LVS and a loss row; the
+       match did not move when extracted (S11 -15.63 dB and code-7 gain 16.91 dB at tt before the
+       clamp, against -15.6 and 16.9 dB on the schematic).
+     - signoff/lna_out.toml (row ``loss``); every bench of signoff/gayal_front.toml with lna_out
+       extracted.
+   * - P4
+     - moderate
+     - The extracted NF (1.30-2.01 dB) reads below the schematic (1.67-2.63 dB): each RF finger is
+       simulated as its own device, which divides the card's 40 ohm per-device gate resistance by
+       the finger count, and capacitance-only extraction adds none for the drawn gate feed.
+     - The datasheet and the README give the larger of the two as the guaranteed NF at each corner.
+     - ``make nf-schematic`` (noise bench, schematic, every corner) beside the noise bench of the
+       whole run.
+   * - P5
+     - minor
+     - The DAC's reference leg (about 190 uA) ran at code 0, where no unit draws on it: 0.23 mW of
+       code 0's 2.0 mW at tt.
+     - The leg is switched off at code 0 by the existing code-0 decode.
+     - sp bench power per code; rows ``code_settle`` (the 0 to 7 step), ``wake_settle`` and
+       ``wake_code1_settle``.
