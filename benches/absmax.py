@@ -74,21 +74,29 @@ def sweep(bench, corner, out):
     return rows
 
 
+def largest_safe(rows):
+    """The largest level of rows [(level, peaks or None)], in rising order, at which every peak is
+    within its limit and every lower level is too; None if the first level is not."""
+    largest = None
+    for level, p in rows:
+        if p is None or any(p[n] > LIMIT_V[n] for n in LIMIT_V):
+            break
+        largest = level
+    return largest
+
+
 def main(run, out):
     os.makedirs(out, exist_ok=True)
     bench, corner, margin = worst_case(run)
     rows = sweep(bench, corner, out)
     lines = [f"# worst case of {run}: code {BENCHES[bench]} at {corner}, {margin:.3f} V to the nearest limit",
              "# pin_dbm vds_v vgs_v vgd_v vdb_v"]
-    largest = None
     for level, p in rows:
         if p is None:
             lines.append(f"{level} run failed")
-            break
-        lines.append(f"{level} {p['vds_v']:.3f} {p['vgs_v']:.3f} {p['vgd_v']:.3f} {p['vdb_v']:.3f}")
-        if any(p[n] > LIMIT_V[n] for n in LIMIT_V):
-            break
-        largest = level
+        else:
+            lines.append(f"{level} {p['vds_v']:.3f} {p['vgs_v']:.3f} {p['vgd_v']:.3f} {p['vdb_v']:.3f}")
+    largest = largest_safe(rows)
     if largest is None:
         raise SweepError(f"no level of {BURST_DBM} keeps every device inside its limits")
     lines.append(f"absmax_dbm = {largest} code {BENCHES[bench]} {corner}")
