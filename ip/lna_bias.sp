@@ -58,6 +58,8 @@ XCc VCAS VSS cap_cmim w=73u l=73u
 * VDD - Vsg(Mref) gave +31% at ff 85 C). Four single-finger devices drawn
 * interleaved with Mb1: the kit's mismatch model gives each device its own
 * length error, which dominates at l=0.13u.
+* At code 0 lna_dac opens its reference diode, so the leg pulls IDAC to VSS and
+* draws nothing.
 XMnrefa nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XMnrefb nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XMnrefc nref VB1 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1

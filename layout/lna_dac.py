@@ -1,4 +1,4 @@
-"""Layout of lna_dac: 3-bit binary PMOS current DAC with its bit logic."""
+"""Layout of lna_dac: 3-bit binary PMOS current DAC with its bit logic and the code-0 switch."""
 import os
 import sys
 
@@ -19,7 +19,7 @@ ARRAY_X, ARRAY_Y = 34.0, 3.0
 LOGIC_X = 75.8
 M5_X, M5_Y, M5_PITCH = 4.0, 3.0, 1.3
 BOTTOM_TAP_Y = 1.0
-BLOCK_H = 56.5
+BLOCK_H = 70.3
 
 # PMOS array: 8u/1u fingers, 17 a row between two dummies; R = Mref, 0/1/2 = Mu0/Mu1/Mu2.
 # Rows 0 and 2 are equal and every row is mirror-symmetric, so each device has
@@ -31,16 +31,20 @@ UNIT_PITCH = 1.9
 ROW_PITCH = 12.5
 VB3_COLUMN = ARRAY_X - 3.0
 IDAC_COLUMN = 72.6
+REF_COLUMN = 71.9
 GU_COLUMNS = [74.7, 74.0, 73.3]
 
-# bit-logic strips: the bottom one holds the PD inverter, Mru, Mcl3 and the Mz clamp
+# logic strips: the bottom one holds the PD inverter, Mru, Mcl3 and the Mz clamp, the top one the
+# code-0 decode with the reference switch
 STRIP_PITCH = 13.8
 STRIP_W = 16.6
 NB, PB = 1.8, 7.0         # NMOS and PMOS active bottoms in a strip
 Y_C = 4.4                 # gate contacts between the NMOS and PMOS rows
-EN_Y, ENB_Y, GU_Y, IDAC_Y, GB_Y = 3.4, 5.4, 6.7, 9.0, 6.0
+EN_Y, ENB_Y, LEFT_Y, RIGHT_Y, GB_Y = 3.4, 5.4, 6.7, 9.0, 6.0   # LEFT, RIGHT: Mt's stripes
 GB_COLUMNS = [12.4, 13.1, 13.8]
 MZ_PAD_Y = (4.18, 4.9, 5.62)     # gate contacts of Mz2, Mz1, Mz0, staggered
+DECODE_X = (7.4, 9.1, 10.8)      # Mo0, Mo1, Mo2: NMOS under PMOS, as the inverters
+DECODE_PAD_Y = (3.3, 4.1, 4.9)   # their gate contacts; gb0 lowest, as its column stops first
 PD_COLUMN = 14.6
 VSS_COLUMN, VDD_COLUMN = 15.6, -0.6
 BLOCK_W = LOGIC_X + STRIP_W
@@ -64,11 +68,8 @@ def strip_ties(c):
     c.rect("NWell", -1.1, 6.4, 15.3, 13.3)
 
 
-def bit_slice(c, bit):
-    """Inverter A (G to gb), NOR (gb, PD to en), inverter D (en to enb), transmission gate, park switch."""
-    c.tap("ptap1", 0.0, 0.0, 15.8)
-    strip_ties(c)
-
+def switch_half(c, out_x):
+    """Mk, transmission gate Mt and inverter D of a bit (Mrz, Ms and Mq in the decode), enabled from out_x."""
     # park switch Mk and transmission gate Mt
     mk = Mos(c, "pmos", 1.0, 0.13, 1, 1.0, PB)
     mk.extend(0, mk.top - 0.1, 12.1)
@@ -85,9 +86,36 @@ def bit_slice(c, bit):
     # inverter D
     d_pad, d_out = inverter(c, 5.2, 0.5, 0.5)
 
+    # enable: to D, Mt_n and Mk
+    c.rect("Metal1", d_pad[0], Y_C - 0.15, out_x + 0.08, Y_C + 0.15)
+    c.via(out_x, EN_Y, "Metal1", "Metal2")
+    h_wire(c, "Metal2", mk_gate[0], out_x, EN_Y)
+    c.via(mk_gate[0], mk_gate[1], "Metal1", "Metal2")
+    v_wire(c, "Metal2", mk_gate[0], EN_Y, mk_gate[1])
+    c.via(mtn_gate[0], mtn_gate[1], "Metal1", "Metal2")
+    v_wire(c, "Metal2", mtn_gate[0], mtn_gate[1], EN_Y)
+
+    # its complement: D to Mt_p
+    c.via(d_out, ENB_Y, "Metal1", "Metal2")
+    h_wire(c, "Metal2", mtp_gate[0], d_out, ENB_Y)
+    c.via(mtp_gate[0], mtp_gate[1], "Metal1", "Metal2")
+    v_wire(c, "Metal2", mtp_gate[0], ENB_Y, mtp_gate[1])
+
+    # both ends of Mt leave on Metal3 towards the array
+    c.via(mtn.sd(0), LEFT_Y, "Metal1", "Metal3")
+    c.via(mtp.sd(1), RIGHT_Y, "Metal1", "Metal3")
+    return mtn.sd(0), mtp.sd(1)
+
+
+def bit_slice(c, bit):
+    """Inverter A (G to gb), NOR (gb, PD to en), inverter D (en to enb), transmission gate, park switch."""
+    c.tap("ptap1", 0.0, 0.0, 15.8)
+    strip_ties(c)
+
     # NOR: Mc on the PD line, Mb on the gb bar; series PMOS share the xn diffusion
     nor_n = Mos(c, "nmos", 1.0, 0.13, 2, 7.4, NB)
     nor_p = Mos(c, "pmos", 2.0, 0.3, 2, 7.4, PB)
+    gu, ref = switch_half(c, nor_n.sd(0))
     c.rect("Metal1", nor_n.sd(0) - 0.08, nor_n.top - 0.1, nor_n.sd(0) + 0.08, nor_p.y + 0.1)
     nor_n.extend(2, nor_n.top - 0.1, 2.8)
     c.rect("Metal1", nor_n.sd(0) - 0.08, 2.5, nor_n.sd(2) + 0.08, 2.8)
@@ -104,42 +132,54 @@ def bit_slice(c, bit):
     # inverter A
     a_pad, a_out = inverter(c, 10.4, 0.5, 0.5)
 
-    # gb: A to the NOR and out to the code-0 clamp
+    # gb: A to the NOR and out to the code-0 clamp and decode
     c.rect("Metal1", 9.4, Y_C - 0.15, a_out + 0.08, Y_C + 0.15)
     c.via(a_out, GB_Y, "Metal1", "Metal3")
     h_wire(c, "Metal3", a_out, GB_COLUMNS[bit], GB_Y)
     c.via(GB_COLUMNS[bit], GB_Y, "Metal3", "Metal4")
-
-    # en: NOR to D, Mt_n and Mk
-    c.rect("Metal1", d_pad[0], Y_C - 0.15, nor_n.sd(0) + 0.08, Y_C + 0.15)
-    c.via(nor_n.sd(0), EN_Y, "Metal1", "Metal2")
-    h_wire(c, "Metal2", mk_gate[0], nor_n.sd(0), EN_Y)
-    c.via(mk_gate[0], mk_gate[1], "Metal1", "Metal2")
-    v_wire(c, "Metal2", mk_gate[0], EN_Y, mk_gate[1])
-    c.via(mtn_gate[0], mtn_gate[1], "Metal1", "Metal2")
-    v_wire(c, "Metal2", mtn_gate[0], mtn_gate[1], EN_Y)
-
-    # enb: D to Mt_p
-    c.via(d_out, ENB_Y, "Metal1", "Metal2")
-    h_wire(c, "Metal2", mtp_gate[0], d_out, ENB_Y)
-    c.via(mtp_gate[0], mtp_gate[1], "Metal1", "Metal2")
-    v_wire(c, "Metal2", mtp_gate[0], ENB_Y, mtp_gate[1])
 
     # PD to the bus
     c.via(nor_p.gate(0), pd_y, "Metal1", "Metal2")
     h_wire(c, "Metal2", nor_p.gate(0), PD_COLUMN, pd_y)
     c.via(PD_COLUMN, pd_y, "Metal2", "Metal3")
 
-    # gu and IDAC leave on Metal3 towards the array
-    c.via(mtn.sd(0), GU_Y, "Metal1", "Metal3")
-    c.via(mtp.sd(1), IDAC_Y, "Metal1", "Metal3")
-
     # G input to the right edge
     c.via(a_pad[0], a_pad[1], "Metal1", "Metal2")
     h_wire(c, "Metal2", a_pad[0], STRIP_W - 0.4, Y_C)
     c.via(STRIP_W - 0.4, Y_C, "Metal2", "Metal3")
-    return {"gu": mtn.sd(0), "idac": mtp.sd(1), "pd": pd_y,
+    return {"gu": gu, "ref": ref, "pd": pd_y,
             "G": c.pin("Metal3", STRIP_W - 0.8, Y_C - 0.3, STRIP_W, Y_C + 0.3, f"G{bit}")}
+
+
+def decode_strip(c):
+    """NAND of gb2, gb1, gb0 (any), inverter D (none), the reference switch Ms and the pull-up Mrz."""
+    c.tap("ptap1", 0.0, 0.0, 15.8)
+    strip_ties(c)
+    ref, idac = switch_half(c, DECODE_X[0] + 0.15)
+
+    # NAND: NMOS in series along the bottom with gb0 at the output, PMOS in parallel
+    n, p = [], []
+    for bit, (x, y) in enumerate(zip(DECODE_X, DECODE_PAD_Y)):
+        n.append(Mos(c, "nmos", 1.0, 0.13, 1, x, NB))
+        p.append(Mos(c, "pmos", 0.5, 0.3, 1, x, PB))
+        gate = n[-1].gate(0)
+        c.rect("GatPoly", gate - 0.065, n[-1].top + 0.1, gate + 0.065, p[-1].y - 0.1)
+        c.rect("GatPoly", gate - 0.065, y - 0.15, x + 1.2, y + 0.15)
+        c.via(x + 1.2, y, "GatPoly", "Metal1")
+        c.via(x + 1.2, y, "Metal1", "Metal4")
+        h_wire(c, "Metal4", x + 1.2, GB_COLUMNS[bit] + 0.2, y)
+        p[-1].extend(0, 6.45, p[-1].y + 0.1)
+        p[-1].extend(1, p[-1].top - 0.1, 12.1)
+    for upper, lower in zip(n, n[1:]):
+        upper.extend(1, 1.3, upper.y + 0.1)
+        lower.extend(0, 1.3, lower.y + 0.1)
+        c.rect("Metal1", upper.sd(1) - 0.08, 1.3, lower.sd(0) + 0.08, 1.6)
+    n[-1].extend(1, 0.9, n[-1].y + 0.1)
+
+    # any: the top of the NMOS chain and the PMOS drains
+    c.rect("Metal1", n[0].sd(0) - 0.08, n[0].top - 0.1, n[0].sd(0) + 0.08, 6.75)
+    c.rect("Metal1", n[0].sd(0) - 0.08, 6.45, p[-1].sd(0) + 0.08, 6.75)
+    return {"ref": ref, "idac": idac}
 
 
 def misc_strip(c):
@@ -175,7 +215,7 @@ def misc_strip(c):
     c.via(pd_pad[0], pd_pad[1], "Metal1", "Metal2")
     h_wire(c, "Metal2", pd_pad[0], PD_COLUMN, pd_pad[1])
     c.via(PD_COLUMN, pd_pad[1], "Metal2", "Metal3")
-    return {"vb3": 2.3, "pd": mcl3_gate[1], "idac": (mru.sd(0), 7.5)}
+    return {"vb3": 2.3, "pd": mcl3_gate[1], "ref": (mru.sd(0), 7.5)}
 
 
 def draw(layout):
@@ -194,6 +234,7 @@ def draw(layout):
     width = (columns - 1) * UNIT_PITCH + 1.68
     rows_top = 1.5 + 2 * ROW_PITCH + 8.0
     idac_x = IDAC_COLUMN - ARRAY_X
+    ref_x = REF_COLUMN - ARRAY_X
     gu_x = [x - ARRAY_X for x in GU_COLUMNS]
     vb3_x = VB3_COLUMN - ARRAY_X
     a.rect("NWell", -2.3, -0.3, width + 2.3, rows_top + 4.3)
@@ -203,7 +244,7 @@ def draw(layout):
         for x in (-2.0, width + 1.0):
             a.device("ntap1", {"w": "1u", "l": f"{upper - lower - 1.6:.2f}u"}, x, lower + 1.3)
             a.rect("Metal1", x + 0.08, lower + 0.9, x + 0.92, upper + 0.1)
-    connections = {"IDAC": [], "gu0": [], "gu1": [], "gu2": [], "VB3": []}
+    connections = {"IDAC": [], "ref": [], "gu0": [], "gu1": [], "gu2": [], "VB3": []}
     for r, pattern in enumerate(ARRAY_ROWS):
         bottom = 1.5 + r * ROW_PITCH
         top_y = bottom + 8.0
@@ -221,8 +262,7 @@ def draw(layout):
             a.via(g, top_y + 0.38, "GatPoly", "Metal1")
             if kind == "R":
                 unit.contact(1, bottom + 2.0)
-                unit.extend(1, top_y - 0.1, top_y + 0.53)
-                a.rect("Metal1", g - 0.15, top_y + 0.23, unit.sd(1) + 0.08, top_y + 0.53)
+                a.via(g, top_y + 0.38, "Metal1", "Metal3")
             else:
                 unit.contact(1, bottom + 6.0)
                 track = top_y + 1.0 + 0.7 * int(kind)
@@ -230,6 +270,8 @@ def draw(layout):
                 a.via(g, track, "Metal1", "Metal2")
         first_ref = units[kinds.index("R")]
         h_wire(a, "Metal2", first_ref.sd(1) - 0.2, idac_x + 0.2, bottom + 2.0, 0.5)
+        h_wire(a, "Metal3", first_ref.gate(0), ref_x + 0.2, top_y + 0.38)
+        connections["ref"].append(ARRAY_Y + top_y + 0.38)
         h_wire(a, "Metal2", vb3_x - 0.2, units[-2].sd(1) + 0.2, bottom + 6.0, 0.5)
         a.via(idac_x, bottom + 2.0, "Metal2", "Metal4")
         a.via(vb3_x, bottom + 6.0, "Metal2", "Metal3")
@@ -268,29 +310,46 @@ def draw(layout):
         points = bit_slice(strip, bit)
         ports[f"G{bit}"] = points["G"]
         slices.append((strip, points))
-        h_wire(strip, "Metal3", GU_COLUMNS[bit] - LOGIC_X, points["gu"], GU_Y)
-        strip.via(GU_COLUMNS[bit] - LOGIC_X, GU_Y, "Metal3", "Metal4")
-        connections[f"gu{bit}"].append(strip.y + GU_Y)
-        h_wire(strip, "Metal3", IDAC_COLUMN - LOGIC_X, points["idac"], IDAC_Y)
-        strip.via(IDAC_COLUMN - LOGIC_X, IDAC_Y, "Metal3", "Metal4")
-        connections["IDAC"].append(strip.y + IDAC_Y)
+        h_wire(strip, "Metal3", GU_COLUMNS[bit] - LOGIC_X, points["gu"], LEFT_Y)
+        strip.via(GU_COLUMNS[bit] - LOGIC_X, LEFT_Y, "Metal3", "Metal4")
+        connections[f"gu{bit}"].append(strip.y + LEFT_Y)
+        h_wire(strip, "Metal3", REF_COLUMN - LOGIC_X, points["ref"], RIGHT_Y)
+        connections["ref"].append(strip.y + RIGHT_Y)
 
-    # gu and IDAC columns beside the array
+    # code-0 decode and reference switch
+    decode = Canvas(top, LOGIC_X, BOTTOM_TAP_Y + 4 * STRIP_PITCH)
+    decode_points = decode_strip(decode)
+    h_wire(decode, "Metal3", REF_COLUMN - LOGIC_X, decode_points["ref"], LEFT_Y)
+    connections["ref"].append(decode.y + LEFT_Y)
+    h_wire(decode, "Metal3", IDAC_COLUMN - LOGIC_X, decode_points["idac"], RIGHT_Y)
+    decode.via(IDAC_COLUMN - LOGIC_X, RIGHT_Y, "Metal3", "Metal4")
+    connections["IDAC"].append(decode.y + RIGHT_Y)
+
+    # gu, ref and IDAC columns beside the array
     for k in range(3):
         ys = connections[f"gu{k}"]
         v_wire(block, "Metal4", GU_COLUMNS[k], min(ys), max(ys))
-    mru_x, mru_y = misc_points["idac"]
-    h_wire(misc, "Metal3", IDAC_COLUMN - LOGIC_X, mru_x, mru_y)
-    misc.via(IDAC_COLUMN - LOGIC_X, mru_y, "Metal3", "Metal4")
+    mru_x, mru_y = misc_points["ref"]
+    h_wire(misc, "Metal3", REF_COLUMN - LOGIC_X, mru_x, mru_y)
+    connections["ref"].append(misc.y + mru_y)
+
+    # ref column: a Metal3 line closer than a via pitch to a tapped one joins it on Metal3
+    tapped = []
+    for y in sorted(connections["ref"]):
+        if tapped and y - tapped[-1] < 0.7:
+            block.rect("Metal3", REF_COLUMN - 0.2, tapped[-1], REF_COLUMN + 0.2, y)
+            continue
+        block.via(REF_COLUMN, y, "Metal3", "Metal4")
+        tapped.append(y)
+    v_wire(block, "Metal4", REF_COLUMN, min(tapped), max(tapped))
     v_wire(block, "Metal4", IDAC_COLUMN, 0.45, max(connections["IDAC"]))
     block.via(IDAC_COLUMN, 0.6, "Metal3", "Metal4")
     ports["IDAC"] = block.pin("Metal3", IDAC_COLUMN - 0.3, 0.0, IDAC_COLUMN + 0.3, 0.9, "IDAC")
 
-    # gb columns down to the clamp
+    # gb columns from the clamp up to the decode
     for bit in range(3):
-        strip = slices[bit][0]
         v_wire(block, "Metal4", LOGIC_X + GB_COLUMNS[bit], BOTTOM_TAP_Y + MZ_PAD_Y[2 - bit],
-               strip.y + GB_Y)
+               decode.y + DECODE_PAD_Y[bit])
 
     # PD column
     v_wire(block, "Metal3", LOGIC_X + PD_COLUMN, misc.y + misc_points["pd"], slices[2][0].y + slices[2][1]["pd"])
@@ -307,7 +366,7 @@ def draw(layout):
     ports["VB3"] = block.pin("Metal3", 0.0, 23.6, 2.0, 24.4, "VB3")
 
     # VSS: bottom row, strip rows, Cb3 bottom plate
-    v_wire(block, "Metal1", LOGIC_X + VSS_COLUMN, BOTTOM_TAP_Y, slices[2][0].y + 1.0)
+    v_wire(block, "Metal1", LOGIC_X + VSS_COLUMN, BOTTOM_TAP_Y, decode.y + 1.0)
     block.via(3.9, BOTTOM_TAP_Y + 0.5, "Metal1", "Metal5")
     v_wire(block, "Metal5", 3.9, BOTTOM_TAP_Y + 0.3, CB3_Y, 0.6)
     misc.via(VSS_COLUMN, 0.5, "Metal1", "Metal3")
@@ -315,13 +374,12 @@ def draw(layout):
     ports["VSS"] = misc.pin("Metal3", STRIP_W - 0.8, 0.1, STRIP_W, 0.9, "VSS")
 
     # VDD: strip wells and the array ring
-    v_wire(block, "Metal1", LOGIC_X + VDD_COLUMN, misc.y + 12.0, slices[2][0].y + 13.0)
+    v_wire(block, "Metal1", LOGIC_X + VDD_COLUMN, misc.y + 12.0, decode.y + 13.0)
     for strip in [misc] + [s for s, _ in slices[:2]]:
         block.rect("Metal1", ARRAY_X + width + 1.6, strip.y + 12.2, LOGIC_X + VDD_COLUMN, strip.y + 12.8)
-    top_strip = slices[2][0]
-    top_strip.via(PD_COLUMN, 12.5, "Metal1", "Metal3")
-    h_wire(top_strip, "Metal3", PD_COLUMN, STRIP_W, 12.5, 0.8)
-    ports["VDD"] = top_strip.pin("Metal3", STRIP_W - 0.8, 12.1, STRIP_W, 12.9, "VDD")
+    decode.via(PD_COLUMN, 12.5, "Metal1", "Metal3")
+    h_wire(decode, "Metal3", PD_COLUMN, STRIP_W, 12.5, 0.8)
+    ports["VDD"] = decode.pin("Metal3", STRIP_W - 0.8, 12.1, STRIP_W, 12.9, "VDD")
 
     return top, ports
 

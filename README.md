@@ -21,6 +21,7 @@ section, extracted. doc/datasheet.rst is the datasheet.
  bias: IREF --(PD break)-- Mb1 diode -- vb1 (CN) --[RB 10k, FC switch across]-- g1
        vb1 -- Mn_ref x4 (cascoded) -- PMOS DAC 1x 2x 4x (G2..G0, unused gates at VDD) -- M5 x4 diode -- vb3 --[RBA 10k]-- g3
        VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD; vb3 clamped in PD and at code 0
+       code 0: the DAC's reference diode opened, so Mn_ref and Mref carry no current
  logic: CLK, RST_N, PD --> wake_seq (gated clock; Icarus in ngspice via d_cosim) --> FC
 ```
 
