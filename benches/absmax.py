@@ -60,13 +60,14 @@ def worst_case(run):
 
 def sweep(bench, corner, out):
     levels = ",".join(str(v) for v in BURST_DBM)
+    runs = os.path.join(out, "sim")
     command = ["signoff", "sim", "signoff/gayal_front.toml", bench, "--corner", corner, "--samples", "0",
-               "--at", f"pin_burst={levels}", "--out", out]
+               "--at", f"pin_burst={levels}", "--out", runs]
     with open(os.path.join(out, "sweep.log"), "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     rows = []
     for level in BURST_DBM:
-        folder = os.path.join(out, "spec", bench, f"{corner}_pin_burst_{level}")
+        folder = os.path.join(runs, "spec", bench, f"{corner}_pin_burst_{float(level)}")
         try:
             rows.append((level, peaks(folder)))
         except SweepError:

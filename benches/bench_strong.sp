@@ -11,12 +11,15 @@
 .include bench_supply.sp
 .param vdd=1.2
 .param pin_burst=-10
+* the burst's EMF amplitude from 50 ohm, sqrt(8*50*P)
+.param burst_dbm={pin_burst}
+.param burst_amplitude={sqrt(0.4*pow(10, burst_dbm/10))}
 .param t_on=35n t_off=75n t_stop=200n
 .csparam t_end={t_stop}
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.40e9)
 VENV env 0 pwl(0 0 {t_on} 0 {t_on+2n} 1 {t_off} 1 {t_off+2n} 0)
-BBURST vb vs v = v(env)*sqrt(0.4*pow(10, pin_burst/10))*sin(2*3.14159265358979*2.45e9*time)
+BBURST vb vs v = v(env)*burst_amplitude*sin(2*3.14159265358979*2.45e9*time)
 RS vb p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front

@@ -172,6 +172,10 @@ erodes a margin or a figure the datasheet promises.
      - minor
      - The DAC's reference leg (about 190 uA) ran at code 0, where no unit draws on it: 0.23 mW of
        code 0's 2.0 mW at tt.
-     - The leg is switched off at code 0 by the existing code-0 decode.
+     - A transmission gate Ms, driven by a NAND of the inverted bits, closes the reference's diode
+       only on codes 1-7, and Mrz lifts the reference gate to VDD at code 0, so Mref and the
+       Mn_ref leg carry no current. Ms sits in the gate path and carries no DC: a switch in series
+       with the reference current took 66 mV of the leg's 0.50 V at ss_cold. Code 0 draws 1.77 mW
+       at tt (sp, extracted), 0.23 mW less.
      - sp bench power per code; rows ``code_settle`` (the 0 to 7 step), ``wake_settle`` and
        ``wake_code1_settle``.

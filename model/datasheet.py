@@ -143,7 +143,7 @@ def corner_table(run):
             ("S21 at code 7 (dB)", "sp", lambda f, d: one(f, "gain_c7_db", d), "{:.2f}", ">= 10"),
             ("least gain step (dB)", "sp", lambda f, d: min(every(f, "gain_step_db", d)), "{:.2f}", ">= 0.2"),
             ("gain span, code 0 to 7 (dB)", "sp", lambda f, d: one(f, "gain_span_db", d), "{:.2f}", ">= 5"),
-            ("NF at code 7 (dB)", "noise", lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
+            ("NF at code 7, extracted (dB)", "noise", lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
             ("NF at code 7, schematic (dB)", None, lambda f, d: one(f, "nf_c7_db", d), "{:.2f}", "<= 4.5"),
             ("NF at code 7, guaranteed (dB)", "noise",
              lambda f, d: max(one(f, "nf_c7_db", d), one(figures(schematic_noise(corner_of(d))), "nf_c7_db", d)),
@@ -174,8 +174,8 @@ def corner_table(run):
                   "<= 1.6"),
                  (f"-10 dBm burst, code {code}: peak drain-bulk (V)", bench, lambda f, d: one(f, "vdb_v", d),
                   "{:.2f}", "card 1.6, see text"),
-                 (f"-10 dBm burst, code {code}: recovery to 1 dB (us)", bench,
-                  lambda f, d: one(f, "recovery_us", d), "{:.3f}", "<= 1")]
+                 (f"-10 dBm burst, code {code}: recovery to 1 dB (ns)", bench,
+                  lambda f, d: one(f, "recovery_us", d) * 1e3, "{:.1f}", "<= 1000")]
     for label, bench, pick, form, limit in spec:
         row = [label, limit]
         for corner in CORNERS:
