@@ -139,8 +139,9 @@ erodes a margin or a figure the datasheet promises.
        card's VDS_MAX of 1.6 V.
      - A diode-connected NMOS clamp from D to VDD (240 um in four devices, drawn in lna_rf) limits
        the swing above VDD. Its gate puts about 0.17 pF on D, so Ld went from 4.39 to 3.6 nH to
-       recentre the drain, for 0.4 dB of gain at code 7 (16.52 dB at tt, sp, extracted). M4 then
-       sees 1.34 V at tt. Thick-oxide cascodes were studied and rejected (doc/failures).
+       recentre the drain, for 0.4 dB of gain at code 7 (16.52 dB at tt, sp, extracted). The peak
+       Vds is then 1.36 V at tt and 1.48 V at ff_cold (strong bench, the whole run of e5f89d4).
+       Thick-oxide cascodes were studied and rejected (doc/failures).
      - strong and strong_code0 benches at every corner, rows ``strong_vds``, ``strong_vgs``,
        ``strong_vgd`` and ``strong_recovery`` for each code; ``make absmax`` for the datasheet's
        largest safe input. The drain-bulk peak is printed beside the card's VDB_MAX (a stretch row,

@@ -52,8 +52,8 @@ The figures below come from one whole run, `make test` in a working tree of comm
 Magic extracted them (capacitance only, every RF finger as its own device on the kit's RF card) and
 the coils as lumped series L-R models. Every row of signoff/gayal_front.toml was met at every corner
 there, mismatch included. Its fault check stopped on ls_decade, whose patch no longer applied once
-Ld had changed. The patch was regenerated in 8b5de07, and the final CI run of the closing commit is
-the one whose verdicts count (see Open items). The guaranteed NF is the larger of the extracted and
+Ld had changed. The patch was regenerated in 8b5de07 and applies again, so the fault check is left
+to CI. The guaranteed NF is the larger of the extracted and
 the schematic figure (`make nf-schematic`, run after the whole run on the same netlists), because
 the extracted NF reads low: each extracted RF finger is simulated as its own device, which divides
 the card's 40 ohm gate resistance a device by the finger count.
@@ -120,7 +120,8 @@ from the two-tone transistor run.
 `signoff run signoff/lna_core.toml` and `signoff run signoff/lna_out.toml`, run on the same tree after
 it, both end **SIGNOFF PASS**. DRC has no violation and LVS matches in both. The core's S11 row with
 the coils and lna_out around it is met at every corner, and its planted layout fault is caught by
-LVS. lna_out's loss from D, fed from the tank's 543 ohm, into 50 ohm at 2.4 GHz is its own row.
+LVS. lna_out's loss from D, fed from the tank's 543 ohm, into 50 ohm at 2.4 GHz is 0.29 to 0.33 dB
+over the five corners against its own limit of 1 dB.
 
 The per-code table at tt, from benches/sim_table.py (the script behind `make sim`) reading the tt
 runs of the sp, noise and wake benches of the same run:
