@@ -9,9 +9,10 @@ the peaks, then the largest level at which every peak is within its limit, and e
 is too.
 """
 import os
-import re
 import subprocess
 import sys
+
+import measure
 
 BENCHES = {"strong": 7, "strong_code0": 0}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -24,23 +25,12 @@ class SweepError(Exception):
     pass
 
 
-def figures_of(path):
-    """Every 'name = number' line of a log, by name."""
-    found = {}
-    with open(path) as f:
-        for line in f:
-            m = re.match(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", line.strip())
-            if m:
-                found.setdefault(m.group(1), []).append(float(m.group(2)))
-    return found
-
-
 def peaks(folder):
     """The judged peaks and the drain-bulk peak of one run of the bench, from its post.log."""
     path = os.path.join(folder, "post.log")
     if not os.path.isfile(path):
         raise SweepError(f"{folder}: no post.log")
-    found = figures_of(path)
+    found = measure.read_figures(path)
     missing = [n for n in list(LIMIT_V) + ["vdb_v"] if n not in found]
     if missing:
         raise SweepError(f"{path}: no {' '.join(missing)}")

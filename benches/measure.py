@@ -20,6 +20,7 @@ on stderr, and nothing is printed on stdout.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -33,6 +34,23 @@ N_CODES = 8
 
 class MeasureError(Exception):
     """A figure cannot be computed from the data given."""
+
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|inf|-inf)\s*$")
+
+
+def read_figures(path, found=None):
+    """Every `name = number` line of a log (as main() prints them and the decks echo them), by name.
+
+    Adds to `found` if given; a name printed more than once keeps its values in order.
+    """
+    found = {} if found is None else found
+    with open(path) as f:
+        for line in f:
+            m = FIGURE_LINE.match(line.strip())
+            if m:
+                found.setdefault(m.group(1), []).append(float(m.group(2)))
+    return found
 
 
 def read_table(path, names):
@@ -142,6 +160,24 @@ def envelope(tu, xu, f0=F0, per_period=32, periods=4):
     return tu[: len(z)] + 0.5 * (tu[m - 1] - tu[0]), 2 * np.abs(z)
 
 
+def tone_envelopes(t, src, out, t0, t1, f0=F0):
+    """The f0 tone's envelope at src and at out over [t0, t1], both resampled at 32*f0.
+
+    The record's own step must be at most 1/(8*f0) there. Returns (tc, a_src, a_out).
+    """
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 2:
+        raise MeasureError(f"no data between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    step = np.max(np.diff(t[inside]))
+    if step > 1 / (8 * f0):
+        raise MeasureError(f"time step {step:.3g} s exceeds 1/(8*f0) between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    dt = 1 / (32 * f0)
+    tu = t0 + dt * np.arange(int((t1 - t0) / dt) + 1)
+    tc, a_out = envelope(tu, np.interp(tu, t, out), f0)
+    _, a_src = envelope(tu, np.interp(tu, t, src), f0)
+    return tc, a_src, a_out
+
+
 def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9, tol_db=1.0):
     """Settle time and gain of one wake-up window [t_rel, t_end].
 
@@ -154,14 +190,10 @@ def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9, tol_db=1
     if t_end - t_rel < 3 * final_s:
         raise MeasureError(f"window at {t_rel * 1e6:.4f} us is {(t_end - t_rel) * 1e9:.1f} ns long, "
                            f"shorter than {3 * final_s * 1e9:.0f} ns")
-    inside = (t >= t_rel) & (t <= t_end)
-    step = np.max(np.diff(t[inside])) if inside.sum() > 1 else np.inf
-    if step > 1 / (8 * f0):
-        raise MeasureError(f"window at {t_rel * 1e6:.4f} us: time step {step:.3g} s exceeds 1/(8*f0)")
-    dt = 1 / (32 * f0)
-    tu = t_rel + dt * np.arange(int((t_end - t_rel) / dt) + 1)
-    tc, a_out = envelope(tu, np.interp(tu, t, out), f0)
-    _, a_src = envelope(tu, np.interp(tu, t, src), f0)
+    try:
+        tc, a_src, a_out = tone_envelopes(t, src, out, t_rel, t_end, f0)
+    except MeasureError as e:
+        raise MeasureError(f"window at {t_rel * 1e6:.4f} us: {e}") from None
     last = tc >= t_end - final_s
     fin_out, fin_src = np.mean(a_out[last]), np.mean(a_src[last])
     if fin_out <= 0 or fin_src <= 0:
@@ -173,7 +205,7 @@ def wake_window(t, src, out, code, t_rel, t_end, f0=F0, final_s=100e-9, tol_db=1
         settle, settled = tc[np.nonzero(outside)[0][-1]] - t_rel, True
     else:
         settle, settled = tc[0] - t_rel, True  # inside from the first envelope point
-    c = np.interp(tu[tu >= t_end - final_s], t, code)
+    c = code[(t >= t_end - final_s) & (t <= t_end)]
     k = int(round(float(np.median(c))))
     if not 0 <= k < N_CODES or np.any(np.abs(c - k) > 0.25):
         raise MeasureError(f"window at {t_rel * 1e6:.4f} us: code is not one integer 0..7 at its end")
@@ -279,16 +311,7 @@ def terminal_peaks(columns, devices=STRONG_DEVICES):
 
 def tone_gain_db(t, src, out, t0, t1, f0=F_WANTED):
     """Envelope times and the f0 tone's gain 20*log10(2*A_out/A_src) over [t0, t1]."""
-    inside = (t >= t0) & (t <= t1)
-    if inside.sum() < 2:
-        raise MeasureError(f"no data between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
-    step = np.max(np.diff(t[inside]))
-    if step > 1 / (8 * f0):
-        raise MeasureError(f"time step {step:.3g} s exceeds 1/(8*f0) between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
-    dt = 1 / (32 * f0)
-    tu = t0 + dt * np.arange(int((t1 - t0) / dt) + 1)
-    tc, a_out = envelope(tu, np.interp(tu, t, out), f0)
-    _, a_src = envelope(tu, np.interp(tu, t, src), f0)
+    tc, a_src, a_out = tone_envelopes(t, src, out, t0, t1, f0)
     if np.any(a_src <= 0) or np.any(a_out <= 0):
         raise MeasureError(f"no wanted tone at src or out between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
     return tc, 20 * np.log10(2 * a_out / a_src)

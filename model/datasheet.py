@@ -6,7 +6,6 @@ from the run folders of a whole `signoff run signoff/gayal_front.toml`.
 import glob
 import math
 import os
-import re
 import sys
 
 import matplotlib
@@ -41,11 +40,7 @@ def figures(folder):
     if not logs:
         raise DatasheetError(f"{folder}: no run.log, post.log or command.log (run the whole signoff first)")
     for path in logs:
-        with open(path) as f:
-            for line in f:
-                m = re.match(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|inf|-inf)\s*$", line.strip())
-                if m:
-                    found.setdefault(m.group(1), []).append(float(m.group(2)))
+        measure.read_figures(path, found)
     return found
 
 
