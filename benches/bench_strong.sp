@@ -6,7 +6,7 @@
 * Inner nets are named as Magic extracts them (xrf_d1 for the schematic's xrf.d1), so the deck runs
 * on the extracted core only.
 * Writes strong.txt for benches/measure.py: the wanted tone's EMF, RFOUT, the burst envelope and the
-* terminals of M1-M4 and the fast-charge switch.
+* terminals of M1-M4, the fast-charge switch and the D clamp (D and VDD).
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .param vdd=1.2

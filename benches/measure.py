@@ -275,7 +275,8 @@ def code_step_figures(t, src, out, code, f0=F0):
 
 
 # Strong-input bench: the terminals (drain, gate, source, bulk) of each RF device type as columns of
-# strong.txt; "0" is VSS. The fast-charge switch is its NMOS and PMOS halves, judged as one type.
+# strong.txt; "0" is VSS. The fast-charge switch is its NMOS and PMOS halves, judged as one type. The
+# D clamp (mcl) is diode-connected from D to VDD; its |Vds| and |Vgs| are both |D - VDD|.
 STRONG_COLUMNS = ["src", "out", "burst", "vdd", "d", "s", "vcas", "vb1", "fc", "fcb", "g1", "d1", "g3", "d3"]
 STRONG_DEVICES = {
     "m1": [("d1", "g1", "s", "0")],
@@ -283,6 +284,7 @@ STRONG_DEVICES = {
     "m3": [("d3", "g3", "0", "0")],
     "m4": [("d", "vcas", "d3", "0")],
     "fc": [("vb1", "fc", "g1", "0"), ("vb1", "fcb", "g1", "vdd")],
+    "mcl": [("d", "d", "vdd", "0")],
 }
 F_WANTED = 2.40e9
 

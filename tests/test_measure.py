@@ -513,6 +513,16 @@ def test_strong_worst_device_both_orders():
     assert d["vds_m4_v"] > d["vds_m2_v"] and d["vds_v"] == d["vds_m4_v"]
 
 
+def test_strong_clamp_is_judged():
+    """The D clamp's |D - VDD| counts as its Vds and Vgs, and can hold the judged Vgs."""
+    t, cols = strong_data(d_amp=1.2, d3_amp=0.0, g1_amp=0.0)
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vds_mcl_v"] == pytest.approx(1.2, abs=2e-3)
+    assert d["vgs_mcl_v"] == pytest.approx(1.2, abs=2e-3)
+    assert d["vgd_mcl_v"] == 0.0
+    assert d["vgs_v"] == d["vgs_mcl_v"]
+
+
 @pytest.mark.parametrize("half", ["n", "p"])
 def test_strong_switch_takes_its_worse_half(half):
     t, cols = strong_data()

@@ -100,7 +100,10 @@ A strong input (the strong benches, same run): with a -10 dBm burst at 2.45 GHz 
 wanted tone, the peak Vds over M1 to M4 and the fast-charge switch is at most 1.48 V at code 7
 (ff_cold) and 1.27 V at code 0, against the sg13_lv card's 1.6 V, and the wanted tone is back within
 1 dB less than 2 ns after the burst at every corner. The D clamp does this (doc/failures, the
-strong-input note). The peak drain-bulk voltage, up to 2.09 V, is printed beside the card's VDB_MAX
+strong-input note). Those peaks left out the clamp itself, which benches/measure.py counts from
+the next whole run on: its |D - VDD|, read by the current measure.py from the records of the CI run
+of 7c36b07 (extracted), is at most 1.06 V (code 7, ff_cold), and it raises only the code-7 Vgs at tt,
+from 0.9797 to 0.9802 V, which the table shows as 0.98. The peak drain-bulk voltage, up to 2.09 V, is printed beside the card's VDB_MAX
 of 1.6 V and not judged, because that figure is the threshold of the models' safe-area check and not
 a junction rating (the datasheet says why). `make absmax` gives the largest safe input
 (doc/datasheet.rst, strong input).
