@@ -119,10 +119,9 @@ Strong input
 A diode-connected clamp from D to VDD keeps the cascodes inside the sg13_lv card's safe area when a
 strong signal reaches the input. The corner table gives, for a -10 dBm burst at 2.45 GHz beside a
 -40 dBm wanted tone at 2.40 GHz (the strong benches, codes 7 and 0), the peak Vds, Vgs and Vgd over
-M1 to M4 and the fast-charge switch against the card's 1.6 V, and the time after the burst until
-the wanted tone is back within 1 dB of its gain before it. The clamp's own |D - VDD| is counted
-from the next whole run on; read from the records of the CI run of 7c36b07 (extracted), it is at
-most 1.06 V and leaves the table's figures as they are at two decimals. The clamp conducts once D rises about
+M1 to M4, the fast-charge switch and the clamp (whose Vds and Vgs are both |D - VDD|) against the
+card's 1.6 V, and the time after the burst until the wanted tone is back within 1 dB of its gain
+before it. The clamp conducts once D rises about
 0.7 V above VDD, so it is off for wanted signals and compresses only strong ones.
 
 The peak drain-bulk voltage is printed beside the card's VDB_MAX of 1.6 V and not judged. That

@@ -140,7 +140,7 @@ erodes a margin or a figure the datasheet promises.
      - A diode-connected NMOS clamp from D to VDD (240 um in four devices, drawn in lna_rf) limits
        the swing above VDD. Its gate puts about 0.17 pF on D, so Ld went from 4.39 to 3.6 nH to
        recentre the drain, for 0.4 dB of gain at code 7 (16.52 dB at tt, sp, extracted). The peak
-       Vds is then 1.36 V at tt and 1.48 V at ff_cold (strong bench, the whole run of e5f89d4).
+       Vds is then 1.355 V at tt and 1.48 V at ff_cold (strong bench, the CI run of 35c87f8).
        Thick-oxide cascodes were studied and rejected (doc/failures).
      - strong and strong_code0 benches at every corner, rows ``strong_vds``, ``strong_vgs``,
        ``strong_vgd`` and ``strong_recovery`` for each code; ``make absmax`` for the datasheet's

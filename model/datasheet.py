@@ -161,7 +161,7 @@ def corner_table(run):
              "<= 1 at tt"),
             ("N_FC margin (ns)", "model", lambda f, d: one(f, "nfc_margin_ns", d), "{:.1f}", ">= 0")]
     for bench, code in (("strong", 7), ("strong_code0", 0)):
-        spec += [(f"-10 dBm burst, code {code}: peak Vds of M1-M4 and FC (V)", bench,
+        spec += [(f"-10 dBm burst, code {code}: peak Vds of M1-M4, FC and clamp (V)", bench,
                   lambda f, d: one(f, "vds_v", d), "{:.2f}", "<= 1.6"),
                  (f"-10 dBm burst, code {code}: peak Vgs (V)", bench, lambda f, d: one(f, "vgs_v", d), "{:.2f}",
                   "<= 1.6"),
