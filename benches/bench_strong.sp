@@ -9,6 +9,7 @@
 * terminals of M1-M4, the fast-charge switch and the D clamp (D and VDD).
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .param vdd=1.2
 .param pin_burst=-10
 * the burst's EMF amplitude from 50 ohm, sqrt(8*50*P)
@@ -22,7 +23,7 @@ VENV env 0 pwl(0 0 {t_on} 0 {t_on+2n} 1 {t_off} 1 {t_off+2n} 0)
 BBURST vb vs v = v(env)*burst_amplitude*sin(2*3.14159265358979*2.45e9*time)
 RS vb p1 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
 VPD pd 0 0
 VFC fc 0 0

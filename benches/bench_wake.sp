@@ -8,7 +8,7 @@
 VS vs 0 dc 0 sin(0 6.325m 2.4e9)
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 clk rst_n gayal_front_ms
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 clk rst_n gayal_front_ms
 RL rfout 0 50
 * CLK: rising edges at 5 ns + k*31.25 ns
 VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)

@@ -5,6 +5,7 @@
 * (within 1 dB), settle_fine_us (within 0.1 dB) and the gain at the window's end.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .param vdd=1.2
 * The window after the step to code 0 is 1 us long: the tail that the code-0 clamp removes lasted
 * over 0.75 us, and the final gain is read in the window's last 100 ns.
@@ -13,7 +14,7 @@
 VS vs 0 dc 0 sin(0 6.325m 2.4e9)
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
 VPD pd 0 0
 VFC fc 0 0

@@ -4,6 +4,7 @@
 * Writes iip3.txt (time, out); benches/measure.py fits IIP3 per side and prints the worse.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .include bench_pins.sp
 .param vdd=1.2
 * EMF amplitude per tone for -35 dBm available into 50 ohm: sqrt(8*50*10^(-6.5)) = 11.25 mV.
@@ -11,7 +12,7 @@ VS1 vs1 0 dc 0 sin(0 11.247m 2.40e9)
 VS2 vs vs1 dc 0 sin(0 11.247m 2.42e9)
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
 .control
 set num_threads=1

@@ -10,6 +10,8 @@
     python3 benches/measure.py stab  DIR       reads DIR/stab_c0.txt and DIR/stab_c7.txt
                                                (frequency s11re s11im s12re s12im s21re s21im s22re s22im)
     python3 benches/measure.py strong DIR      reads DIR/strong.txt    (time, then STRONG_COLUMNS)
+    python3 benches/measure.py tune  DIR       reads DIR/tune_t0.txt .. tune_t7.txt (frequency s21_db),
+                                               DIR/tune_edge_tT_cC.txt (as stab) and tune_locked in DIR/run.log
 
 Each file is written by the deck with `set wr_singlescale` and `set wr_vecnames`:
 a first line of column names, then one row of numbers a point. Figures are
@@ -455,6 +457,59 @@ def stab_figures(tables):
     return out
 
 
+F_TUNE = 2.44e9   # Hz, the band's middle, where TUNE centres the gain peak
+N_TUNE = 8
+TUNE_EDGES = (0, 7)
+
+
+def peak_frequency(f, gain_db):
+    """Frequency of the largest gain: the vertex of the parabola through the highest point and its
+    two neighbours. The highest point must not be an end of the sweep."""
+    f, g = np.asarray(f, float), np.asarray(gain_db, float)
+    if len(f) < 3 or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not a rising sweep of at least 3 points")
+    i = int(np.argmax(g))
+    if i == 0 or i == len(f) - 1:
+        raise MeasureError(f"the gain peaks at the sweep's end, {f[i] / 1e9:.4f} GHz")
+    (f1, f2, f3), (g1, g2, g3) = f[i - 1:i + 2], g[i - 1:i + 2]
+    den = (f1 - f2) * (f1 - f3) * (f2 - f3)
+    a = (f3 * (g2 - g1) + f2 * (g1 - g3) + f1 * (g3 - g2)) / den
+    b = (f3 * f3 * (g1 - g2) + f2 * f2 * (g3 - g1) + f1 * f1 * (g2 - g3)) / den
+    if a >= 0:
+        raise MeasureError(f"no maximum near {f2 / 1e9:.4f} GHz")
+    return float(-b / (2 * a))
+
+
+def tune_figures(sweeps, locked, f_centre=F_TUNE):
+    """Band-tuning figures from the S21 sweeps of the TUNE codes 0..7 (code 7 of the gain).
+
+    peak_step_pct: the fall of the peak frequency from TUNE k to k+1, in % of f_centre (7 values);
+    span_pct: TUNE 0's peak less TUNE 7's; centre_pct: the least |peak - f_centre| over the codes, at
+    centre_tune; centre_gain_delta_db: S21 at f_centre with centre_tune less S21 there with the
+    locked code.
+    """
+    if sorted(sweeps) != list(range(N_TUNE)):
+        raise MeasureError(f"sweeps of TUNE codes {sorted(sweeps)}, not 0..{N_TUNE - 1}")
+    if locked not in sweeps:
+        raise MeasureError(f"the locked TUNE code {locked} has no sweep")
+    peaks, at_centre = [], []
+    for t in range(N_TUNE):
+        f, g = sweeps[t]
+        if not f[0] <= f_centre <= f[-1]:
+            raise MeasureError(f"TUNE {t}: the sweep misses {f_centre / 1e9:g} GHz")
+        peaks.append(peak_frequency(f, g))
+        at_centre.append(float(np.interp(f_centre, f, g)))
+    figures = [(f"peak_t{t}_ghz", p / 1e9) for t, p in enumerate(peaks)]
+    figures += [("peak_step_pct", (a - b) / f_centre * 100) for a, b in zip(peaks, peaks[1:])]
+    offsets = [abs(p - f_centre) / f_centre * 100 for p in peaks]
+    centre = int(np.argmin(offsets))
+    figures += [("span_pct", (peaks[0] - peaks[-1]) / f_centre * 100), ("centre_pct", offsets[centre]),
+                ("centre_tune", centre), ("gain_centre_db", at_centre[centre]),
+                ("gain_locked_db", at_centre[locked]),
+                ("centre_gain_delta_db", at_centre[centre] - at_centre[locked])]
+    return figures
+
+
 def run(kind, folder, args):
     """Figures and notes of one KIND from the files in folder."""
     p = folder + os.sep
@@ -481,6 +536,20 @@ def run(kind, folder, args):
     if kind == "strong":
         c = read_table(p + "strong.txt", ["time"] + STRONG_COLUMNS)
         return strong_figures(c.pop("time"), c), []
+    if kind == "tune":
+        sweeps = {}
+        for t in range(N_TUNE):
+            c = read_table(p + f"tune_t{t}.txt", ["frequency", "s21_db"])
+            sweeps[t] = (c["frequency"], c["s21_db"])
+        locked = read_figures(p + "run.log").get("tune_locked", [])
+        if len(locked) != 1 or locked[0] != int(locked[0]):
+            raise MeasureError(f"{p}run.log: expected one whole 'tune_locked = N'")
+        figures = tune_figures(sweeps, int(locked[0]))
+        for t in TUNE_EDGES:
+            for k in STAB_CODES:
+                mu = dict(stab_figures({k: read_table(p + f"tune_edge_t{t}_c{k}.txt", STAB_COLUMNS)}))["mu_min"]
+                figures += [("mu_min", mu), (f"mu_min_t{t}_c{k}", mu)]
+        return figures, []
     if kind == "stab":
         return stab_figures({k: read_table(p + f"stab_c{k}.txt", STAB_COLUMNS) for k in STAB_CODES}), []
     raise MeasureError(f"unknown kind {kind}")
@@ -494,7 +563,7 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     ap = _Parser(description="bench figures from ngspice wrdata files")
-    ap.add_argument("kind", choices=["sp", "noise", "wake", "codestep", "iip3", "stab", "strong"])
+    ap.add_argument("kind", choices=["sp", "noise", "wake", "codestep", "iip3", "stab", "strong", "tune"])
     ap.add_argument("folder")
     ap.add_argument("--f1", type=float)
     ap.add_argument("--f2", type=float)

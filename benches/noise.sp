@@ -8,12 +8,13 @@
 * benches/measure.py prints nf_cK_db for each; nf_c7_db is the judged one.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .include bench_pins.sp
 .param vdd=1.2
 VS vs 0 dc 0 ac 1
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50 noisy=0
 .control
 set num_threads=1

@@ -9,10 +9,11 @@
 .include ../ip/gayal_front.sp
 .include ../ip/wake_seq_cells.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .param vdd=1.2
 RS p1 0 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VSEQM vdd vseq 0
 XSEQ clk rst_n pd fc vseq 0 wake_seq_cells
 RL rfout 0 50

@@ -7,11 +7,12 @@
 * Power = VDD*(I_VDD + I_IREF), from the .op.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .include bench_pins.sp
 .param vdd=1.2
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 XLG p1 rfin coil l=10.8n q=30
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1

@@ -8,6 +8,7 @@
 .include ../ip/gayal_front_ms.sp
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .include bench_wake.sp
 .param vdd=1.2
 .param t_w1=0.1u t_p1=0.8u t_w2=0.812u

@@ -4,6 +4,7 @@
 .include ../ip/gayal_front_ms.sp
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
+.include bench_tune.sp
 .include bench_wake.sp
 .param vdd=1.2
 .param t_w1=0.1u

@@ -8,10 +8,10 @@
 * Bridge and d_cosim timing comes from the kit Liberty at typ, 1.20 V
 * (sg13g2_stdcell_typ_1p20V_25C.lib), not XSPICE's 1 ns defaults.
 
-.subckt gayal_front_ms RFIN RFOUT VDD VSS IREF PD G2 G1 G0 CLK RST_N
+.subckt gayal_front_ms RFIN RFOUT VDD VSS IREF PD G2 G1 G0 TUNE2 TUNE1 TUNE0 CLK RST_N
 
 * Analog macro; FC high closes the fast-charge switch across RB.
-xfront RFIN RFOUT VDD VSS IREF PD G2 G1 G0 FC gayal_front
+xfront RFIN RFOUT VDD VSS IREF PD G2 G1 G0 TUNE2 TUNE1 TUNE0 FC gayal_front
 
 * Logic inputs, sensed against VSS. in_low = in_high = vdd/2: one threshold
 * that follows the supply, so no pin ever reads X between the levels

@@ -124,10 +124,11 @@ def macro_run(header, netlist_path, folder):
 .include {header}
 {top}
 .include {ROOT}/benches/bench_supply.sp
+.include {ROOT}/benches/bench_tune.sp
 .include {ROOT}/benches/bench_pins.sp
 VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 {lg}
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
@@ -294,9 +295,10 @@ def settle_run(header, netlist_path, folder):
 .include {header}
 {top}
 .include {ROOT}/benches/bench_supply.sp
+.include {ROOT}/benches/bench_tune.sp
 RS p1 0 50
 {lg}
-XDUT rfin rfout vdd 0 iref pd g2 g1 g0 fc gayal_front
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
 VPD pds 0 pwl(0 {{vdd}} {T_RELEASE:g} {{vdd}} {T_RELEASE + 100e-12:g} 0)
 RPD pds pd 200

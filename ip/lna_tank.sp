@@ -1,0 +1,58 @@
+* lna_tank: switched-capacitor band tuning at the drain node of gayal-front
+.subckt lna_tank D TUNE2 TUNE1 TUNE0 VDD VSS PD
+
+* --- binary MIM units, top plate on D ---
+* 5.9 um square, 53 fF: seven equal units (1x, 2x, 4x) so the weights follow the count, not the
+* MIM's perimeter term. With the off capacitance counted the seven LSBs span about 11% of f0.
+XC0a D n0 cap_cmim w=8u l=8u
+XC1a D n1 cap_cmim w=8u l=8u
+XC1b D n1 cap_cmim w=8u l=8u
+XC2a D n2 cap_cmim w=8u l=8u
+XC2b D n2 cap_cmim w=8u l=8u
+XC2c D n2 cap_cmim w=8u l=8u
+XC2d D n2 cap_cmim w=8u l=8u
+
+* --- shunt switches, 24 um of width per unit in 4 um fingers ---
+* Ron 27 ohm a unit at tt (Q 45 at 2.44 GHz) against 14 fF of drain junction off (Coff/Con 0.23);
+* wider raises the off capacitance past a quarter of the unit, narrower drops Q below 40.
+XMs0 n0 s0 VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
+XMs1 n1 s1 VSS VSS sg13_lv_nmos w=88u l=0.13u ng=22
+XMs2 n2 s2 VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
+* Gate resistors, 50 kohm: an off switch's gate then rides on Cgd and Cgs instead of a driver's
+* few hundred ohms, which in series with Cgd made a loss near R = X and cut the off-state Q to 14.
+XRg0 s0 b0 VSS rppd w=0.5u l=12u b=7
+XRg1 s1 b1 VSS rppd w=0.5u l=12u b=7
+XRg2 s2 b2 VSS rppd w=0.5u l=12u b=7
+
+* --- off-node bias ---
+* An off node carries about 0.77 of D's swing, so it sits near mid-rail: held at VSS it forwards
+* its junction in a strong burst, held at VDD it passes the card's 1.6 V. The divider draws about
+* 6 uA awake and PD opens it.
+XMdv vtop PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRdt vtop mid VSS rppd w=0.5u l=24.5u b=7
+XRdb mid VSS VSS rppd w=0.5u l=24.5u b=7
+* Each feed passes only while its bit is off, so an on switch draws nothing from the divider and
+* the other nodes keep their level. 200 kohm each keeps the feed's RF loss under 2% of the unit's.
+XMp0 mid t0 f0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMp1 mid t1 f1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMp2 mid t2 f2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRf0 f0 n0 VSS rppd w=0.5u l=49u b=7
+XRf1 f1 n1 VSS rppd w=0.5u l=49u b=7
+XRf2 f2 n2 VSS rppd w=0.5u l=49u b=7
+
+* --- drivers: TUNEk -> tk (inverted, feed gate) -> bk, through Rgk to the switch gate sk ---
+* Static pins, so the sizes only set edges of a few ns. PMOS at l=0.3u for leakage in PD, as the
+* DAC's logic.
+XMa0p t0 TUNE0 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa0n t0 TUNE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb0p b0 t0 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb0n b0 t0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMa1p t1 TUNE1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa1n t1 TUNE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb1p b1 t1 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb1n b1 t1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMa2p t2 TUNE2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
+XMa2n t2 TUNE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMb2p b2 t2 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb2n b2 t2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends lna_tank
