@@ -2,11 +2,12 @@
 * code with the bias settled in the operating point, a -40 dBm wanted tone at 2.40 GHz, and a
 * -10 dBm burst at 2.45 GHz (pin_burst) from t_on to t_off with 2 ns ramps, both from 50 ohm through
 * the off-chip Lg; RFOUT into 50 ohm. The swing at D is steady 10 ns into the burst. The deck gives the
-* code pins (g2s, g1s, g0s).
+* code pins (g2s, g1s, g0s); TUNE is the locked code of bench_tune.sp unless the deck sets its own.
 * Inner nets are named as Magic extracts them (xrf_d1 for the schematic's xrf.d1), so the deck runs
 * on the extracted core only.
 * Writes strong.txt for benches/measure.py: the wanted tone's EMF, RFOUT, the burst envelope and the
-* terminals of M1-M4, the fast-charge switch and the D clamp (D and VDD).
+* terminals of M1-M4, the fast-charge switch and the D clamp (D and VDD), and the nodes of lna_tank's
+* switches, drivers and off-node bias.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .include bench_tune.sp
@@ -25,14 +26,19 @@ RS vb p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
-VPD pd 0 0
-VFC fc 0 0
+VPD pds 0 0
+RPD pds pd 200
+VFC fcs 0 0
+RFC fcs fc 200
 RG2 g2s g2 200
 RG1 g1s g1 200
 RG0 g0s g0 200
 .save v(vs) v(env) v(rfout) v(vdds) v(xdut.d) v(xdut.src) v(xdut.xcore.vcas) v(xdut.xcore.vb1)
 + v(xdut.xcore.fci) v(xdut.xcore.xrf_g1) v(xdut.xcore.xrf_d1) v(xdut.xcore.xrf_g3)
 + v(xdut.xcore.xrf_d3) v(xdut.xcore.xrf_fcb)
++ v(xdut.xtank.n0) v(xdut.xtank.n1) v(xdut.xtank.n2) v(xdut.xtank.s0) v(xdut.xtank.s1) v(xdut.xtank.s2)
++ v(xdut.xtank.b0) v(xdut.xtank.b1) v(xdut.xtank.b2) v(xdut.xtank.t0) v(xdut.xtank.t1) v(xdut.xtank.t2)
++ v(pd) v(tune0) v(tune1) v(tune2) v(xdut.xtank.f0) v(xdut.xtank.f1) v(xdut.xtank.f2) v(xdut.xtank.mid) v(xdut.xtank.vtop)
 * Trapezoidal integration at reltol 1e-3 with KLU, as in the wake decks, and a 10 ps step for the peaks.
 * Gear at reltol 1e-3 stopped with 'timestep too small' as the burst reached full swing, and trap at
 * reltol 1e-4 stopped at the first step at ff_cold with the D clamp in (scratch copies, extracted core).
@@ -56,6 +62,28 @@ let g3 = v(xdut.xcore.xrf_g3)
 let d3 = v(xdut.xcore.xrf_d3)
 set wr_singlescale
 set wr_vecnames
-wrdata strong.txt src out burst vdd d s vcas vb1 fc fcb g1 d1 g3 d3
+let pd = v(pd)
+let tune0 = v(tune0)
+let tune1 = v(tune1)
+let tune2 = v(tune2)
+let n0 = v(xdut.xtank.n0)
+let n1 = v(xdut.xtank.n1)
+let n2 = v(xdut.xtank.n2)
+let s0 = v(xdut.xtank.s0)
+let s1 = v(xdut.xtank.s1)
+let s2 = v(xdut.xtank.s2)
+let b0 = v(xdut.xtank.b0)
+let b1 = v(xdut.xtank.b1)
+let b2 = v(xdut.xtank.b2)
+let t0 = v(xdut.xtank.t0)
+let t1 = v(xdut.xtank.t1)
+let t2 = v(xdut.xtank.t2)
+let f0 = v(xdut.xtank.f0)
+let f1 = v(xdut.xtank.f1)
+let f2 = v(xdut.xtank.f2)
+let mid = v(xdut.xtank.mid)
+let vtop = v(xdut.xtank.vtop)
+wrdata strong.txt src out burst vdd d s vcas vb1 fc fcb g1 d1 g3 d3 pd tune0 tune1 tune2
++ n0 n1 n2 s0 s1 s2 b0 b1 b2 t0 t1 t2 f0 f1 f2 mid vtop
 .endc
 .end

@@ -276,10 +276,14 @@ def code_step_figures(t, src, out, code, f0=F0):
     return figures
 
 
-# Strong-input bench: the terminals (drain, gate, source, bulk) of each RF device type as columns of
+# Strong-input bench: the terminals (drain, gate, source, bulk) of each device type as columns of
 # strong.txt; "0" is VSS. The fast-charge switch is its NMOS and PMOS halves, judged as one type. The
-# D clamp (mcl) is diode-connected from D to VDD; its |Vds| and |Vgs| are both |D - VDD|.
-STRONG_COLUMNS = ["src", "out", "burst", "vdd", "d", "s", "vcas", "vb1", "fc", "fcb", "g1", "d1", "g3", "d3"]
+# D clamp (mcl) is diode-connected from D to VDD; its |Vds| and |Vgs| are both |D - VDD|. In lna_tank
+# the switches sit on the off nodes n0..n2, the drivers run TUNEk -> tk -> bk, the feeds pass mid to
+# fk while their bit is off, and the divider's PMOS takes VDD to vtop unless PD is high.
+TANK_BITS = range(3)
+STRONG_COLUMNS = ["src", "out", "burst", "vdd", "d", "s", "vcas", "vb1", "fc", "fcb", "g1", "d1", "g3", "d3",
+                  "pd", "tune0", "tune1", "tune2"] + [f"{n}{k}" for n in "nsbtf" for k in TANK_BITS] + ["mid", "vtop"]
 STRONG_DEVICES = {
     "m1": [("d1", "g1", "s", "0")],
     "m2": [("d", "vcas", "d1", "0")],
@@ -287,6 +291,11 @@ STRONG_DEVICES = {
     "m4": [("d", "vcas", "d3", "0")],
     "fc": [("vb1", "fc", "g1", "0"), ("vb1", "fcb", "g1", "vdd")],
     "mcl": [("d", "d", "vdd", "0")],
+    "tank_switch": [(f"n{k}", f"s{k}", "0", "0") for k in TANK_BITS],
+    "tank_driver": [d for k in TANK_BITS for d in ((f"t{k}", f"tune{k}", "0", "0"), (f"t{k}", f"tune{k}", "vdd", "vdd"),
+                                                   (f"b{k}", f"t{k}", "0", "0"), (f"b{k}", f"t{k}", "vdd", "vdd"))],
+    "tank_feed": [("mid", f"t{k}", f"f{k}", "0") for k in TANK_BITS],
+    "tank_divider": [("vtop", "pd", "vdd", "vdd")],
 }
 F_WANTED = 2.40e9
 
@@ -322,7 +331,8 @@ def tone_gain_db(t, src, out, t0, t1, f0=F_WANTED):
 
 
 def strong_figures(t, columns, f0=F_WANTED, settle_s=10e-9, before_s=20e-9, final_s=50e-9, tol_db=1.0):
-    """Peaks of each RF device type and the wanted tone's recovery after the burst.
+    """Peaks of each device type, the lowest voltage of the tank's switch nodes (node_min_v: below 0 V
+    their junctions are forward biased) and the wanted tone's recovery after the burst.
 
     The burst is where the envelope column is above zero. gain_before_db is the wanted tone's mean
     gain from settle_s to the burst; recovery_us is the last envelope time after the burst at which
@@ -361,8 +371,10 @@ def strong_figures(t, columns, f0=F_WANTED, settle_s=10e-9, before_s=20e-9, fina
         figures += [(f"{key}_{name}_v", value) for key, value in worst.items()]
     for key in ("vds", "vgs", "vgd", "vdb"):
         figures.append((f"{key}_v", max(worst[key] for worst in peaks.values())))
-    figures += [("recovery_us", (last - t_off) * 1e6), ("gain_before_db", gain_before),
-                ("gain_after_db", gain_after)]
+    lowest = {k: float(np.min(columns[f"n{k}"])) for k in TANK_BITS}
+    figures += [(f"node_min_n{k}_v", v) for k, v in lowest.items()]
+    figures += [("node_min_v", min(lowest.values())), ("recovery_us", (last - t_off) * 1e6),
+                ("gain_before_db", gain_before), ("gain_after_db", gain_after)]
     return figures
 
 

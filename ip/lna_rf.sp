@@ -13,9 +13,7 @@
 XC0 RFIN g1 cap_cmim w=40u l=40u
 * Cex: 79 fF gate-source extension, raises Cm so that Q_in = 1/(2*Rs*w0*C_T) stays near 1.3.
 XCex g1 SRC cap_cmim w=7.25u l=7.25u
-* M1: main common source, 28 fingers of 5 um at 1.4 mA (gm/Id about 13, fT about 20 GHz); 28x Mb1.
-* Four devices of 7 fingers, each with its own two-sided gate feed: the RF card adds 40 ohm of
-* gate resistance a device (rgo), so one 28-finger device read NF 3.1 dB and four read 2.1 dB (tt).
+* M1: main CS, 28 fingers of 5 um at 1.4 mA (gm/Id 13), four devices for the RF card's rgo a device.
 XM1a d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
 XM1b d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
 XM1c d1 g1 SRC VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
@@ -25,9 +23,7 @@ XM2a D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
 XM2b D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
 XM2c D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
 XM2d D VCAS d1 VSS sg13_lv_nmos w=35u l=0.13u ng=7 rfmode=1
-* C_AUX: about 275 fF couples g1 to the aux gate; small against C3 at code 7 so the code moves C_L
-* (and so S11) little. Set on the extracted core: at 348 fF, code 0 (M3 off) and codes 1-7 resonated
-* too far apart to hold both band edges at every corner; 275 fF costs 0.5 dB of gain at code 7.
+* C_AUX: about 275 fF, small against C3 at code 7, so the code moves C_L and the match little.
 XCaux g1 g3 cap_cmim w=13.5u l=13.5u
 * M3: aux common source, 48 fingers of 5 um in four devices; 4.5-4.8 mA at code 7 puts it near
 * inversion coefficient 4 (gm/Id about 11, fT3 near 20 GHz); mirrors M5 in lna_dac through RBA.

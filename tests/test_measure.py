@@ -452,7 +452,10 @@ def test_code_step_fails_without_a_step_or_a_settled_end(tmp_path, main):
 # ---------------------------------------------------------------- strong
 F_BURST = 2.45e9
 STRONG_NETS = {"vdd": 1.2, "s": 0.05, "vcas": 0.95, "vb1": 0.5, "fc": 0.0, "fcb": 1.2, "g1": 0.5,
-               "d1": 0.4, "g3": 0.55, "d3": 0.45}
+               "d1": 0.4, "g3": 0.55, "d3": 0.45, "pd": 0.0, "tune0": 0.0, "tune1": 0.0, "tune2": 1.2,
+               "n0": 0.6, "n1": 0.6, "n2": 0.0, "s0": 0.0, "s1": 0.0, "s2": 1.2, "b0": 0.0, "b1": 0.0,
+               "b2": 1.2, "t0": 1.2, "t1": 1.2, "t2": 0.0, "f0": 0.6, "f1": 0.6, "f2": 0.3, "mid": 0.6,
+               "vtop": 1.2}
 
 
 def strong_data(drop_db=6.0, tau=30e-9, t_on=40e-9, t_off=140e-9, t_stop=400e-9, gain_db=14.0,
@@ -476,7 +479,7 @@ def strong_data(drop_db=6.0, tau=30e-9, t_on=40e-9, t_off=140e-9, t_stop=400e-9,
     out = 10 ** (gain_db / 20) / 2 * scale * 6.325e-3 * np.sin(2 * np.pi * F0 * t + 0.7) + 0.3 * burst
     cols = {k: np.full_like(t, v) for k, v in STRONG_NETS.items()}
     cols.update(src=src, out=out, burst=env, d=1.2 + d_amp * burst, d3=0.45 - d3_amp * burst,
-                g1=0.5 + g1_amp * burst)
+                g1=0.5 + g1_amp * burst, n0=0.6 + 0.75 * d_amp * burst, n1=0.6 + 0.7 * d_amp * burst)
     return t, cols
 
 
@@ -515,10 +518,10 @@ def test_strong_worst_device_both_orders():
 
 def test_strong_clamp_is_judged():
     """The D clamp's |D - VDD| counts as its Vds and Vgs, and can hold the judged Vgs."""
-    t, cols = strong_data(d_amp=1.2, d3_amp=0.0, g1_amp=0.0)
+    t, cols = strong_data(d_amp=1.3, d3_amp=0.0, g1_amp=0.0)
     d = dict(measure.strong_figures(t, cols))
-    assert d["vds_mcl_v"] == pytest.approx(1.2, abs=2e-3)
-    assert d["vgs_mcl_v"] == pytest.approx(1.2, abs=2e-3)
+    assert d["vds_mcl_v"] == pytest.approx(1.3, abs=2e-3)
+    assert d["vgs_mcl_v"] == pytest.approx(1.3, abs=2e-3)
     assert d["vgd_mcl_v"] == 0.0
     assert d["vgs_v"] == d["vgs_mcl_v"]
 
@@ -545,6 +548,26 @@ def test_strong_cli_and_slow_recovery_fails(tmp_path, main):
     t, cols = strong_data(tau=2e-6)
     write(tmp_path / "strong.txt", strong_names(), [t] + [cols[n] for n in measure.STRONG_COLUMNS])
     assert "not back within 1 dB" in failed(main("strong", tmp_path))
+
+
+def test_strong_tank_switches_and_nodes():
+    """An off switch of lna_tank sees its node's swing as Vds and Vgd, and the node's lowest voltage is
+    printed; the judged Vds takes the tank when it holds the largest."""
+    t, cols = strong_data(d_amp=0.9, d3_amp=0.0)
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vds_tank_switch_v"] == pytest.approx(0.6 + 0.675, abs=2e-3)
+    assert d["vgd_tank_switch_v"] == pytest.approx(0.6 + 0.675, abs=2e-3)
+    assert d["node_min_n0_v"] == pytest.approx(-0.075, abs=2e-3)
+    assert d["node_min_n1_v"] == pytest.approx(0.6 - 0.63, abs=2e-3)
+    assert d["node_min_v"] == d["node_min_n0_v"]
+    cols["n2"] = cols["n2"] - 0.9 * cols["burst"] * np.sin(2 * np.pi * F_BURST * t)
+    d = dict(measure.strong_figures(t, cols))
+    assert d["node_min_n2_v"] == pytest.approx(-0.9, abs=2e-3) and d["node_min_v"] == d["node_min_n2_v"]
+    cols["n1"] = np.full_like(t, 2.5)
+    d = dict(measure.strong_figures(t, cols))
+    assert d["vds_tank_switch_v"] == pytest.approx(2.5) and d["vds_v"] == d["vds_tank_switch_v"]
+    # a driver's gate at the pin: TUNE2 high against t2 low
+    assert d["vgd_tank_driver_v"] == pytest.approx(1.2, abs=1e-9)
 
 
 def test_strong_bad_records_fail(tmp_path, main):
