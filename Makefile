@@ -1,5 +1,6 @@
 # gayal-front: build, simulate and sign off.
-#   make layout the drawn core and output match, build/gds/lna_core.gds and lna_out.gds (make picture: their PNG in doc/)
+#   make layout the drawn core, output match and tank, build/gds/lna_core.gds, lna_out.gds and lna_tank.gds
+#               (make picture: their PNG in doc/)
 #   make sim    the whole macro at typical: per-code S11, S21, NF and power, and the wake-up, as a table
 #   make crossings  the short benches at the corner crossings beyond the signed-off corners (not in CI)
 #   make nfc    the model bench at every corner, then model/n_fc.txt: the N_FC that the bias settling needs
@@ -30,7 +31,7 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# The drawn core and output match, by klayout.db with the kit's PCells (one block a script, lna_core.py
+# The drawn core, output match and tank, by klayout.db with the kit's PCells (one block a script, lna_core.py
 # places the core's).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -42,10 +43,14 @@ build/gds/lna_out.gds: layout/lna_out.py layout/shapes.py
 	mkdir -p build/gds
 	klayout -zz -r layout/lna_out.py
 
-layout: build/gds/lna_core.gds build/gds/lna_out.gds
+build/gds/lna_tank.gds: layout/lna_tank.py layout/lna_dac.py layout/shapes.py
+	mkdir -p build/gds
+	klayout -zz -r layout/lna_tank.py
 
-# The layout picture of the datasheet (doc/layout.png, generated, committed).
-picture: build/gds/lna_core.gds build/gds/lna_out.gds
+layout: build/gds/lna_core.gds build/gds/lna_out.gds build/gds/lna_tank.gds
+
+# The layout pictures (doc/*_layout.png, generated, committed).
+picture: build/gds/lna_core.gds build/gds/lna_out.gds build/gds/lna_tank.gds
 	klayout -zz -r layout/snapshot.py
 
 # The sequencer through the stock ORFS flow (flow/run_flow.sh, about a minute on two threads), and its

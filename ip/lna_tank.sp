@@ -2,8 +2,9 @@
 .subckt lna_tank D TUNE2 TUNE1 TUNE0 VDD VSS PD
 
 * --- binary MIM units, top plate on D ---
-* 5.9 um square, 53 fF: seven equal units (1x, 2x, 4x) so the weights follow the count, not the
+* 8 um square, 97 fF at tt: seven equal units (1x, 2x, 4x) so the weights follow the count, not the
 * MIM's perimeter term. With the off capacitance counted the seven LSBs span about 11% of f0.
+* Drawn as a 3 x 3 array about the 1x unit, with two dummies shorted to D.
 XC0a D n0 cap_cmim w=8u l=8u
 XC1a D n1 cap_cmim w=8u l=8u
 XC1b D n1 cap_cmim w=8u l=8u
@@ -12,9 +13,10 @@ XC2b D n2 cap_cmim w=8u l=8u
 XC2c D n2 cap_cmim w=8u l=8u
 XC2d D n2 cap_cmim w=8u l=8u
 
-* --- shunt switches, 24 um of width per unit in 4 um fingers ---
-* Ron 27 ohm a unit at tt (Q 45 at 2.44 GHz) against 14 fF of drain junction off (Coff/Con 0.23);
-* wider raises the off capacitance past a quarter of the unit, narrower drops Q below 40.
+* --- shunt switches, 44 um of width per unit in 4 um fingers ---
+* Ron about 14 ohm a unit at tt, so Q 47 at 2.44 GHz (31 at ss_hot), against Coff/Con of 0.19 to
+* 0.28 by bit; wider raises the off capacitance, narrower lowers Q. Ms2 is drawn as two halves
+* of 22 fingers, one under each outer lane of the array.
 XMs0 n0 s0 VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
 XMs1 n1 s1 VSS VSS sg13_lv_nmos w=88u l=0.13u ng=22
 XMs2 n2 s2 VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
@@ -40,19 +42,26 @@ XRf0 f0 n0 VSS rppd w=0.5u l=49u b=7
 XRf1 f1 n1 VSS rppd w=0.5u l=49u b=7
 XRf2 f2 n2 VSS rppd w=0.5u l=49u b=7
 
-* --- drivers: TUNEk -> tk (inverted, feed gate) -> bk, through Rgk to the switch gate sk ---
+* --- drivers: TUNEk -> tk (inverted, feed gate) -> bk = NOR(tk, PD), through Rgk to the switch gate sk ---
 * Static pins, so the sizes only set edges of a few ns. PMOS at l=0.3u for leakage in PD, as the
-* DAC's logic.
+* DAC's logic. PD turns every switch off: an on switch's gate tunnelling drew 0.12 uA from VDD at
+* ff_hot, TUNE 7 (doc/failures/tank-pd-gate-leakage.md).
 XMa0p t0 TUNE0 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XMa0n t0 TUNE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMb0p b0 t0 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb0p b0 PD x0 VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb0q x0 t0 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XMb0n b0 t0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMb0d b0 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMa1p t1 TUNE1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XMa1n t1 TUNE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMb1p b1 t1 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb1p b1 PD x1 VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb1q x1 t1 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XMb1n b1 t1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMb1d b1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMa2p t2 TUNE2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XMa2n t2 TUNE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMb2p b2 t2 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb2p b2 PD x2 VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XMb2q x2 t2 VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XMb2n b2 t2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMb2d b2 PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends lna_tank

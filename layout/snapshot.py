@@ -1,4 +1,4 @@
-"""Pictures of the drawn blocks (lna_core, lna_out) for the datasheet, in the kit's layer colours."""
+"""Pictures of the drawn blocks (lna_core, lna_out, lna_tank) for the datasheet, in the kit's layer colours."""
 import os
 import sys
 
@@ -7,7 +7,7 @@ import pya
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # picture width in pixels, a block
-BLOCKS = {"lna_core": 1000, "lna_out": 400}
+BLOCKS = {"lna_core": 1000, "lna_out": 400, "lna_tank": 500}
 # The port names go on a layer that the kit does not use, so they can be drawn in black above the metal
 LABELS = (1000, 0)
 
