@@ -76,7 +76,7 @@ test: pytest signoff pending
 
 # The whole macro at typical, benches one by one, then the table.
 sim: build
-	@set -e; for b in sp noise wake; do signoff sim signoff/gayal_front.toml $$b --corner tt --samples 0 --out build/sim/$$b > build/sim_$$b.log 2>&1 || { tail -20 build/sim_$$b.log; exit 1; }; done
+	@set -e; for b in sp noise wake wake_pulse; do signoff sim signoff/gayal_front.toml $$b --corner tt --samples 0 --out build/sim/$$b > build/sim_$$b.log 2>&1 || { tail -20 build/sim_$$b.log; exit 1; }; done
 	$(PY) benches/sim_table.py build/sim
 
 # The corner crossings beyond the signed-off corners (benches/crossings.toml), outside CI: the short

@@ -1,11 +1,14 @@
-* Bench fixture of gayal-front's wake-up decks (wake, wake_code1): the whole circuit
+* Bench fixture of gayal-front's wake-up decks (wake, wake_pulse, wake_code1): the whole circuit
 * gayal_front_ms, every analog block in transistors and the sequencer rtl/wake_seq.sv in Icarus through
 * d_cosim, with a -40 dBm 2.4 GHz tone on RFIN from 50 ohm through the off-chip Lg and RFOUT into
 * 50 ohm. CLK (32 MHz) and RST_N are CMOS at {vdd} levels with 100 ps edges through 50 ohm (CLK) and
-* 200 ohm. The deck gives PD and the code pins (pds, g2s, g1s, g0s) and the stop time t_stop.
-* Writes wake.txt (time, pd, src, out, code) for benches/measure.py.
+* 200 ohm. The deck gives PD and the code pins (pds, g2s, g1s, g0s), the start of the tone t_tone and
+* the stop time t_stop. Writes wake.txt (time, pd, src, out, code) from t_tone on for benches/measure.py.
+* The tone starts 20 ns before the release: the tone sets the time step (about 22 ps against the 40 ps
+* limit), and nothing is measured before the release.
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
-VS vs 0 dc 0 sin(0 6.325m 2.4e9)
+VS vs 0 dc 0 sin(0 6.325m 2.4e9 {t_tone})
+.csparam t_save={t_tone}
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 clk rst_n gayal_front_ms
@@ -29,7 +32,7 @@ RG0 g0s g0 200
 .options method=trap reltol=1e-3 klu
 .control
 set num_threads=1
-tran 40p $&t_stop 0 40p
+tran 40p $&t_stop $&t_save 40p
 let src = v(vs)
 let out = v(rfout)
 let half = v(vdds)/2

@@ -1,8 +1,9 @@
 * gayal-front code-step bench: the macro awake at code 7 takes a step to code 0 and back to 7, with a
 * -40 dBm 2.4 GHz tone on RFIN from 50 ohm through the off-chip Lg and RFOUT into 50 ohm. PD and FC are
-* held low (the bias is settled in the operating point); the code pins move with 100 ps edges through
-* 200 ohm. Writes codestep.txt (time, src, out, code); benches/measure.py prints, per step, settle_us
-* (within 1 dB), settle_fine_us (within 0.1 dB) and the gain at the window's end.
+* held low (the bias is settled in the operating point). Every logic pin is driven through 200 ohm, as
+* from a CMOS driver, and the code pins move with 100 ps edges. Writes codestep.txt (time, src, out,
+* code); benches/measure.py prints, per step, settle_us (within 1 dB), settle_fine_us (within 0.1 dB)
+* and the gain at the window's end.
 .include ../ip/gayal_front.sp
 .include bench_supply.sp
 .include bench_tune.sp
@@ -16,8 +17,10 @@ RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
-VPD pd 0 0
-VFC fc 0 0
+VPD pds 0 0
+RPD pds pd 200
+VFC fcs 0 0
+RFC fcs fc 200
 * all three bits fall at t_down and rise at t_up
 VG2 g2s 0 pwl(0 {vdd} {t_down} {vdd} {t_down+100p} 0 {t_up} 0 {t_up+100p} {vdd})
 RG2 g2s g2 200

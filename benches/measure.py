@@ -218,8 +218,9 @@ def wake_figures(t, pd, src, out, code, f0=F0):
     """Wake-up windows: each PD fall through max(pd)/2 is a release; its window ends
     at the next PD rise or at the end of the data.
 
-    Returns (figures, notes); per window in time order settle_us, then gain_db at
-    code 7, or gain_cK_db and settle_cK_us at code K; then wake_windows.
+    Returns the figures: per window in time order settle_us, then gain_db at
+    code 7, or gain_cK_db and settle_cK_us at code K; then wake_windows. A window
+    still outside 1 dB at its end fails: the decks' windows are shorter than the limit.
     """
     keep = np.concatenate((np.diff(t) != 0, [True]))  # a repeated time point keeps its last row
     t, pd, src, out, code = (np.asarray(a, float)[keep] for a in (t, pd, src, out, code))
@@ -230,21 +231,20 @@ def wake_figures(t, pd, src, out, code, f0=F0):
     falls, rises = crossings(t, pd, 0.5 * np.max(pd))
     if len(falls) == 0:
         raise MeasureError("no PD falling edge (release) found")
-    figures, notes = [], []
+    figures = []
     for t_rel in falls:
         later = rises[rises > t_rel]
         t_end = later[0] if len(later) else t[-1]
         settle, gain, k, settled = wake_window(t, src, out, code, t_rel, t_end, f0)
         if not settled:
-            notes.append(f"window at {t_rel * 1e6:.4f} us (code {k}) is outside 1 dB at its end: "
-                         f"settle_us is the whole window")
+            raise MeasureError(f"window at {t_rel * 1e6:.4f} us (code {k}) is outside 1 dB at its end")
         figures.append(("settle_us", settle * 1e6))
         if k == 7:
             figures.append(("gain_db", gain))
         else:
             figures += [(f"gain_c{k}_db", gain), (f"settle_c{k}_us", settle * 1e6)]
     figures.append(("wake_windows", float(len(falls))))
-    return figures, notes
+    return figures
 
 
 def code_step_figures(t, src, out, code, f0=F0):
@@ -511,31 +511,31 @@ def tune_figures(sweeps, locked, f_centre=F_TUNE):
 
 
 def run(kind, folder, args):
-    """Figures and notes of one KIND from the files in folder."""
+    """Figures of one KIND from the files in folder."""
     p = folder + os.sep
     if kind == "sp":
         c = read_table(p + "sp_codes.txt", ["code", "s11_db", "s21_db", "p_mw"])
-        return sp_figures(c["code"], c["s11_db"], c["s21_db"], c["p_mw"]), []
+        return sp_figures(c["code"], c["s11_db"], c["s21_db"], c["p_mw"])
     if kind == "noise":
         nf = []
         for k in range(N_CODES):
             c = read_table(p + f"noise_c{k}.txt", ["frequency", "inoise"])
             nf.append((f"nf_c{k}_db", noise_figure_db(c["frequency"], c["inoise"])))
-        return nf, []  # the per-code names include the judged nf_c7_db
+        return nf  # the per-code names include the judged nf_c7_db
     if kind == "wake":
         c = read_table(p + "wake.txt", ["time", "pd", "src", "out", "code"])
         return wake_figures(c["time"], c["pd"], c["src"], c["out"], c["code"])
     if kind == "codestep":
         c = read_table(p + "codestep.txt", ["time", "src", "out", "code"])
-        return code_step_figures(c["time"], c["src"], c["out"], c["code"]), []
+        return code_step_figures(c["time"], c["src"], c["out"], c["code"])
     if kind == "iip3":
         if None in (args.f1, args.f2, args.pin_dbm):
             raise MeasureError("iip3 needs --f1, --f2 and --pin-dbm")
         c = read_table(p + "iip3.txt", ["time", "out"])
-        return iip3_figures(c["time"], c["out"], args.f1, args.f2, args.pin_dbm, args.t_from), []
+        return iip3_figures(c["time"], c["out"], args.f1, args.f2, args.pin_dbm, args.t_from)
     if kind == "strong":
         c = read_table(p + "strong.txt", ["time"] + STRONG_COLUMNS)
-        return strong_figures(c.pop("time"), c), []
+        return strong_figures(c.pop("time"), c)
     if kind == "tune":
         sweeps = {}
         for t in range(N_TUNE):
@@ -549,9 +549,9 @@ def run(kind, folder, args):
             for k in STAB_CODES:
                 mu = dict(stab_figures({k: read_table(p + f"tune_edge_t{t}_c{k}.txt", STAB_COLUMNS)}))["mu_min"]
                 figures += [("mu_min", mu), (f"mu_min_t{t}_c{k}", mu)]
-        return figures, []
+        return figures
     if kind == "stab":
-        return stab_figures({k: read_table(p + f"stab_c{k}.txt", STAB_COLUMNS) for k in STAB_CODES}), []
+        return stab_figures({k: read_table(p + f"stab_c{k}.txt", STAB_COLUMNS) for k in STAB_CODES})
     raise MeasureError(f"unknown kind {kind}")
 
 
@@ -571,15 +571,13 @@ def main(argv=None):
     ap.add_argument("--from", dest="t_from", type=float, default=0.0)
     args = ap.parse_args(argv)
     try:
-        figures, notes = run(args.kind, args.folder, args)
+        figures = run(args.kind, args.folder, args)
         bad = [n for n, v in figures if not math.isfinite(v)]
         if bad:
             raise MeasureError(f"non-finite figure {bad[0]}")
     except MeasureError as e:
         print(f"measure.py {args.kind}: {e}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"measure.py {args.kind}: {note}", file=sys.stderr)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

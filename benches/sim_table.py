@@ -4,8 +4,8 @@
 
     python3 benches/sim_table.py [SIM_DIR]      (default build/sim, as `make sim` writes it)
 
-Reads the sp bench's sp_codes.txt, the noise bench's noise_cK.txt and the wake bench's
-post.log (the figures benches/measure.py printed). A missing file fails the table.
+Reads the sp bench's sp_codes.txt, the noise bench's noise_cK.txt and the post.log (the figures
+benches/measure.py printed) of the wake and wake_pulse benches. A missing file fails the table.
 """
 import math
 import os
@@ -41,9 +41,13 @@ def main(build="build/sim"):
         for k in range(measure.N_CODES):
             c = measure.read_table(os.path.join(run_dir(build, "noise"), f"noise_c{k}.txt"), ["frequency", "inoise"])
             nf.append(measure.noise_figure_db(c["frequency"], c["inoise"]))
-        wake = figures(os.path.join(run_dir(build, "wake"), "post.log"))
-        if "settle_us" not in wake or "gain_db" not in wake:
-            raise measure.MeasureError("the wake run printed no settle_us or gain_db")
+        wake = {}
+        for bench in ("wake", "wake_pulse"):
+            found = figures(os.path.join(run_dir(build, bench), "post.log"))
+            if "settle_us" not in found or "gain_db" not in found:
+                raise measure.MeasureError(f"the {bench} run printed no settle_us or gain_db")
+            for name, values in found.items():
+                wake.setdefault(name, []).extend(values)
     except measure.MeasureError as e:
         print(f"sim_table: {e}", file=sys.stderr)
         return 1
@@ -51,7 +55,7 @@ def main(build="build/sim"):
     print(f"{'code':>4} {'S11 dB':>8} {'S21 dB':>8} {'NF dB':>7} {'P mW':>7}")
     for k in range(measure.N_CODES):
         print(f"{k:>4} {sp['s11_db'][k]:8.2f} {sp['s21_db'][k]:8.2f} {nf[k]:7.2f} {sp['p_mw'][k]:7.2f}")
-    print("wake-up (from PD release to within 1 dB), per wake-up in the run: "
+    print("wake-up (from PD release to within 1 dB), from a long sleep and after a 12 ns PD pulse: "
           + ", ".join(f"{v:.3f} us" for v in wake["settle_us"]))
     print("settled gain at code 7 after wake-up: " + ", ".join(f"{v:.2f} dB" for v in wake["gain_db"]))
     for k in range(measure.N_CODES):

@@ -62,9 +62,9 @@ erodes a margin or a figure the datasheet promises.
      - A 20 ns PD pulse between clock edges, or PD mid-count, runs no count: wake-up exceeds 1 us.
      - PD high or RST_N low sets both synchroniser flops and FC and clears the counter
        asynchronously.
-     - wake bench at every corner, its second wake-up after a 12 ns PD pulse while awake (row
-       ``wake_settle``, which judges both wake-ups); tests/cases/wake_seq_cosim.sp under pytest;
-       logic bench, 12 ns pulses in both clock phases.
+     - wake_pulse bench at every corner, a wake-up after a 12 ns PD pulse while awake, judged at
+       the limit of wake_settle (row ``wake_pulse_settle``); tests/cases/wake_seq_cosim.sp under
+       pytest; logic bench, 12 ns pulses in both clock phases.
    * - R8
      - moderate
      - IREF's slew and three cycles of synchroniser latency left out of the wake budget; a count

@@ -23,17 +23,21 @@ ains [%vd(CLK VSS) %vd(RST_N VSS) %vd(PD VSS)] [d_clk d_rst_n d_pd] wake_in
 * Sequencer: one input vector in the module's port order (clk rst_n pd),
 * one output vector (fc). ngspice lowercases the sim_args path, so the
 * project root must hold no capitals. delay 300 ps: clock-gate AND
-* (sg13g2_and2_1, about 0.07 ns) plus flop CLK->Q (sg13g2_dfrbp_1,
-* 0.19-0.25 ns); the asynchronous set path (OR, then set->Q) is about the same.
+* (sg13g2_and2_1, about 0.07 ns), flop CLK->Q (sg13g2_dfrbpq_1, 0.19-0.25 ns)
+* and the inverter after it; the asynchronous set path (OR, then
+* set->Q) is about the same.
 .model wake_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"] delay=300p)
 aseq [d_clk d_rst_n d_pd] [d_fc] wake_seq_cosim
 
-* FC to the macro: 0 V or vdd against VSS, the corner's supply.
-* 80 ps edges: dfrbp_1 Q into a buffer input and wire (0.02-0.10 ns).
+* FC to the macro through the routed sequencer's own output cell, output5
+* (sg13g2_buf_1 in ip/wake_seq_cells.sp), so the core sees the real driver.
+* The bridge stands for the inverter _21_ before it (sg13g2_inv_1, about
+* 8 fF of load): 0 V or vdd against VSS with 50 ps edges (0.03-0.05 ns).
 * out_undef at vdd/2: an unknown fc shows as mid-rail and cannot pass for
 * either state. d_cosim starts its output at 0 in the operating point; the
 * sequencer sets fc 1 within a nanosecond when it starts in sleep or reset.
-.model fc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
-afc [d_fc] [%vd(FC VSS)] fc_out
+.model fc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+afc [d_fc] [%vd(fc_drive VSS)] fc_out
+xoutput FC fc_drive VDD VSS sg13g2_buf_1
 
 .ends gayal_front_ms

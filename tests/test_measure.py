@@ -205,8 +205,7 @@ def rise(t, v=1.2):
 def test_wake_settle_and_gain():
     tau, g = 80e-9, 10 ** (14 / 20)
     t, pd, src, out, code = wake_data([(0, 1.2)] + fall(0.2e-6), [(0.2e-6, 9, g, tau, 7)], 1.0e-6)
-    figs, notes = measure.wake_figures(t, pd, src, out, code)
-    assert notes == []
+    figs = measure.wake_figures(t, pd, src, out, code)
     assert [n for n, _ in figs] == ["settle_us", "gain_db", "wake_windows"]
     d = dict(figs)
     assert d["settle_us"] == pytest.approx(tau * SETTLE_PER_TAU * 1e6, rel=0.02)
@@ -232,15 +231,34 @@ def test_wake_two_windows_in_order_cli(tmp_path):
 
 
 def test_wake_never_settles(tmp_path, main):
-    """The output still ramps at the end: settle is the whole window, said on stderr."""
+    """The output still ramps at the end of the window: the run fails, since the decks' windows
+    are shorter than the 1 us limit and the whole window would read as a pass."""
     t, pd, src, out, code = wake_data([(0, 1.2)] + fall(0.1e-6), [(0.1e-6, 9, 4.0, None, 7)], 0.5e-6)
-    figs, notes = measure.wake_figures(t, pd, src, out, code)
-    assert dict(figs)["settle_us"] == pytest.approx(t[-1] * 1e6 - 0.1, abs=1e-6)
-    assert len(notes) == 1
+    with pytest.raises(measure.MeasureError, match="outside 1 dB at its end"):
+        measure.wake_figures(t, pd, src, out, code)
+    write(tmp_path / "wake.txt", ["time", "pd", "src", "out", "code"], (t, pd, src, out, code))
+    assert "outside 1 dB" in failed(main("wake", tmp_path))
+
+
+def test_wake_settles_near_the_window_end(tmp_path, main):
+    """A slow wake-up still inside 1 dB at the end of a 0.5 us window is read against the mean of
+    its last 100 ns, not flagged."""
+    tau = 0.35e-6 / SETTLE_PER_TAU
+    t, pd, src, out, code = wake_data([(0, 1.2)] + fall(0.1e-6), [(0.1e-6, 9, 4.0, tau, 7)], 0.6e-6)
     write(tmp_path / "wake.txt", ["time", "pd", "src", "out", "code"], (t, pd, src, out, code))
     rc, figs, err = main("wake", tmp_path)
-    assert rc == 0 and "whole window" in err
-    assert values(figs, "settle_us") == [pytest.approx(t[-1] * 1e6 - 0.1, abs=1e-5)]
+    assert rc == 0 and err == "", err
+    final = 1 - tau / 100e-9 * (math.exp(-0.4e-6 / tau) - math.exp(-0.5e-6 / tau))
+    settle = -tau * math.log(1 - final * 10 ** (-1 / 20))
+    assert values(figs, "settle_us")[0] == pytest.approx(settle * 1e6, rel=0.03)
+
+
+def test_wake_second_window_unsettled_fails(tmp_path, main):
+    """One settled wake-up does not hide a later one still moving at the end of the data."""
+    pts = [(0, 1.2)] + fall(0.1e-6) + rise(0.5e-6) + fall(0.512e-6)
+    wins = [(0.1e-6, 0.5e-6, 4.0, 30e-9, 7), (0.512e-6, 9, 4.0, None, 7)]
+    write(tmp_path / "wake.txt", ["time", "pd", "src", "out", "code"], wake_data(pts, wins, 0.9e-6))
+    assert "0.5120 us" in failed(main("wake", tmp_path))
 
 
 def test_wake_rising_pd_is_not_a_release():
@@ -252,7 +270,7 @@ def test_wake_rising_pd_is_not_a_release():
     tau = 50e-9
     t, pd, src, out, code = wake_data([(0, 0.0)] + rise(0.1e-6) + fall(0.3e-6),
                                       [(0.3e-6, 9, 8.0, tau, 7)], 0.8e-6)
-    figs, _ = measure.wake_figures(t, pd, src, out, code)
+    figs = measure.wake_figures(t, pd, src, out, code)
     assert dict(figs)["wake_windows"] == 1
     assert dict(figs)["settle_us"] == pytest.approx(tau * SETTLE_PER_TAU * 1e6, rel=0.02)
 

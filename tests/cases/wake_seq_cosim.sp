@@ -6,7 +6,7 @@
 *  1. FC closed (at vdd) in reset and in sleep;
 *  2. after PD falls, FC opens on the (N_FC + 2)-th rising CLK edge after
 *     the release (2 synchroniser cycles + N_FC), plus the bridge and logic
-*     delays (60 + 300 ps, then 40 ps to the 80 ps edge's midpoint);
+*     delays (60 + 300 ps, then 25 ps to the 50 ps edge's midpoint);
 *  3. a 20 ns PD pulse between two CLK edges closes FC and runs a full count;
 *  4. a 10 ns RST_N pulse in the middle of a count restarts it (FC does not
 *     open at the first count's time, and opens a full count after the reset).
@@ -26,7 +26,7 @@
 
 * Stub of the analog macro: FC into 1 kohm and 20 fF (a buffer input and its
 * wire); every other pin tied to VSS through a resistor so no node floats.
-.subckt gayal_front RFIN RFOUT VDD VSS IREF PD G2 G1 G0 FC
+.subckt gayal_front RFIN RFOUT VDD VSS IREF PD G2 G1 G0 TUNE2 TUNE1 TUNE0 FC
 rfc FC fcl 1k
 cfc fcl VSS 20f
 rin RFIN VSS 50
@@ -36,8 +36,17 @@ rpd PD VSS 1meg
 rg2 G2 VSS 1meg
 rg1 G1 VSS 1meg
 rg0 G0 VSS 1meg
+rt2 TUNE2 VSS 1meg
+rt1 TUNE1 VSS 1meg
+rt0 TUNE0 VSS 1meg
 rvdd VDD VSS 100k
 .ends gayal_front
+
+* Stand-in for the kit's output buffer of FC: an ideal buffer, since no kit
+* models are loaded here; the deck checks the sequencer's timing, not the cell's.
+.subckt sg13g2_buf_1 X A VDD VSS
+bx X VSS v = V(VDD,VSS) / (1 + exp(-40 * (V(A,VSS) - V(VDD,VSS)/2)))
+.ends sg13g2_buf_1
 
 vdd vdd 0 {vdd}
 vg g 0 {vdd}
@@ -52,7 +61,7 @@ rrst rsts rst_n 50
 vpd pds 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 795n 0 795.1n {vdd} 815n {vdd} 815.1n 0 1100n 0 1100.1n {vdd} 1200n {vdd} 1200.1n 0)
 rpd pds pd 50
 
-xdut rfin rfout vdd 0 iref pd g g g clk rst_n gayal_front_ms
+xdut rfin rfout vdd 0 iref pd g g g 0 0 0 clk rst_n gayal_front_ms
 
 .control
 set num_threads=1

@@ -8,8 +8,9 @@ its current over eight codes. In power-down (PD high) it draws 1.09 uA at the fa
 corner, the sequencer's routed cells included, and the sequencer (SystemVerilog, run inside ngspice
 through d_cosim in the wake-up benches) fast-charges the bias on wake-up. The core (353.5 x 140 um,
 0.049 mm^2) and the output match lna_out (58 x 36 um) are drawn, and every bench runs on their
-extracted netlists. Only the sequencer's kit cells in the power-down bench stay schematic: they are
-the routed netlist as the kit's transistor-level cells, with no wiring extracted. A Python model,
+extracted netlists. Only the sequencer's kit cells stay schematic, all of them in the power-down
+bench and its FC output buffer in the wake-up benches: they are the routed netlist as the kit's
+transistor-level cells, with no wiring extracted. A Python model,
 with its parameters from block simulations of the extracted core, gives gain, NF, S11 and IIP3 per
 code and agrees with the transistors' gain within 0.4 dB. A diode-connected clamp from the drain node
 to VDD keeps the cascodes inside the kit's 1.6 V Vds when a -10 dBm signal reaches the input. These
@@ -189,7 +190,7 @@ pending list, `signoff/pending`, which CI prints.
 | tb/ | the sequencer's self-checking bench and its reset test (Icarus), and run_logic.sh, the command bench "logic" |
 | flow/ | the sequencer in the stock OpenROAD flow: config.mk, wake_seq.sdc, run_flow.sh, report.py (the command bench "flow"), write_spice.py (the kit-cell netlist) |
 | model/ | the Python model: lna.py (the equations), blocks.py and extract.py (block simulations and the parameter file), parameters.py, bench.py (the command bench "model"), n_fc.py (N_FC, with its output n_fc.txt), touchstone.py, datasheet.py |
-| benches/ | the ngspice decks (sp, noise, stab, wake, wake_code1, codestep, pd, iip3, strong and strong_code0, and out_loss for lna_out alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
+| benches/ | the ngspice decks (sp, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3, strong and strong_code0, and out_loss for lna_out alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
 | signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), lna_out.toml (the drawn output match), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
 | tests/ | pytest: test_model.py, test_measure.py, test_rule_check.py, test_absmax.py, test_wake_seq_cosim.py; cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
 | doc/ | datasheet.rst (with its generated tables and plots in datasheet/), design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout pictures |
