@@ -212,6 +212,6 @@ table and the timing.
 
 ## Open items
 
-`signoff/pending` is empty: every configuration in signoff/ ends SIGNOFF PASS. The whole run above took 42 minutes on 8 cores against an aim of 30: the wake-up, code-step and strong-input transients of the extracted core take most of it (doc/failures/wake-run-time.md). The
+`signoff/pending` is empty: every configuration in signoff/ ends SIGNOFF PASS. The whole run above took 42 minutes on 8 cores against an aim of 30: the wake-up, code-step and strong-input transients of the extracted core take most of it. Since then each wake-up is a deck of its own with a shorter window, and every simulation bench of signoff/gayal_front.toml ran at tt in at most 386 CPU seconds, the longest being iip3 (doc/failures/wake-run-time.md); a whole run has not been repeated on this tree. The
 coils are lumped L-R models with the specified Q at 2.4 GHz only (what that leaves out is written in
 ip/coils.sp).
