@@ -75,3 +75,6 @@
   0.005 dB over the whole window. At ss_cold the old deck's state read 0.006 dB higher after the
   pulse, and both runs read the bias settling. The wake-up from a long sleep reads FC's opening in
   both.
+- At ff_hot, whose wake-ups are the slowest in the corner table, the new decks read 0.250 us from a
+  long sleep, 0.226 us after the pulse and 0.250 us at code 1 (FC's opening each time), in 239 to
+  263 s of CPU, each well inside its 0.5 us window. No old run at ff_hot was made to set beside them.
