@@ -70,12 +70,23 @@ def _need(values, key, deck):
     return values[key]
 
 
+def tank_source(netlist_path):
+    """Where lna_tank comes from: signoff's netlist when its bench lists the cell, else the schematic,
+    which is what signoff supplies for a cell with no layout."""
+    if "lna_tank" in netlist.read_subcircuits(netlist_path):
+        return None
+    return os.path.join(ROOT, "ip", "lna_tank.sp")
+
+
 def macro_top(netlist_path):
     """The macro top of ip/gayal_front.sp around the cells of signoff's netlist, and the bench's Lg."""
     with open(os.path.join(ROOT, "ip", "gayal_front.sp")) as f:
         top = [ln for ln in f.read().splitlines()
-               if not re.match(r"\.include\s+(lna_core|lna_out)\.sp", ln)]
+               if not re.match(r"\.include\s+(lna_core|lna_out|lna_tank)\.sp", ln)]
     top = [ln.replace(".include coils.sp", f".include {ROOT}/ip/coils.sp") for ln in top]
+    tank = tank_source(netlist_path)
+    if tank:
+        top.insert(0, f".include {tank}")
     with open(os.path.join(ROOT, "benches", "sp.sp")) as f:
         lg = [ln for ln in f.read().splitlines() if ln.upper().startswith("XLG ")]
     if len(lg) != 1:
@@ -103,13 +114,19 @@ SWEEP_START, SWEEP_STOP, SWEEP_POINTS = 2.0e9, 2.8e9, 33
 
 # node voltages read from the macro's operating point, by the nets of the extracted core
 OP_NODES = {"g1": netlist.GATE, "src": netlist.SOURCE, "d1": netlist.MAIN_DRAIN, "d": netlist.DRAIN,
-            "g3": netlist.AUX_GATE, "d3": netlist.AUX_DRAIN, "vcas": netlist.CASCODE_GATE, "vdd": netlist.SUPPLY}
+            "g3": netlist.AUX_GATE, "d3": netlist.AUX_DRAIN, "vcas": netlist.CASCODE_GATE, "vdd": netlist.SUPPLY,
+            "vb1": netlist.BIAS}
+
+# S21 of the macro at gain code 7 on every TUNE code, over the tune bench's sweep
+TUNE_CODES = range(8)
+TUNE_START, TUNE_STOP, TUNE_POINTS = 2.0e9, 2.9e9, 181
 
 
 def macro_run(header, netlist_path, folder):
     """Operating point and S-parameters at 2.4 GHz of the whole macro on every code: the transistors'
     own figures, which the model is compared with, and the bias of every RF finger. Also writes
-    sweep_cK.txt, the four S-parameters over 2.0-2.8 GHz."""
+    sweep_cK.txt, the four S-parameters over 2.0-2.8 GHz, and tune_tT.txt, S21 in dB over 2.0-2.9 GHz
+    at code 7 on each TUNE code."""
     top, lg = macro_top(netlist_path)
     probes = []
     for key, net in OP_NODES.items():
@@ -142,6 +159,8 @@ foreach k 0 1 2 3 4 5 6 7
   let i_main = i(l.xdut.xls.l1)
   let i_drain = i(l.xdut.xld.l1)
   let p_mw = v(vdds)*(i(vddm) + i(virefm))*1e3
+  let i_iref = i(virefm)
+  echo MODEL i_iref_c$k $&i_iref
   echo MODEL i_main_c$k $&i_main
   echo MODEL i_drain_c$k $&i_drain
   echo MODEL p_mw_c$k $&p_mw
@@ -165,6 +184,14 @@ foreach k 0 1 2 3 4 5 6 7
   let s22im = imag(s_2_2)
   wrdata sweep_c{{$k}}.txt s11re s11im s21re s21im s12re s12im s22re s22im
 end
+alterparam code=7
+foreach t {" ".join(str(t) for t in TUNE_CODES)}
+  alterparam tune=$t
+  reset
+  sp lin {TUNE_POINTS} {TUNE_START:g} {TUNE_STOP:g}
+  let s21_db = db(s_2_1)
+  wrdata tune_t{{$t}}.txt s21_db
+end
 .endc
 .end
 """
@@ -172,10 +199,27 @@ end
     codes = []
     for k in CODES:
         code = {key: _need(values, f"v_{key}_c{k}", "macro") for key in OP_NODES}
-        for key in ("i_main", "i_drain", "p_mw", "s11re", "s11im", "s21re", "s21im"):
+        for key in ("i_iref", "i_main", "i_drain", "p_mw", "s11re", "s11im", "s21re", "s21im"):
             code[key] = _need(values, f"{key}_c{k}", "macro")
         codes.append(code)
     return codes
+
+
+def tune_sweeps(folder):
+    """{TUNE code: (frequency, S21 in dB)} from the tune_tT.txt files of macro_run."""
+    sweeps = {}
+    for t in TUNE_CODES:
+        path = os.path.join(folder, f"tune_t{t}.txt")
+        try:
+            with open(path) as f:
+                names = f.readline().split()
+                rows = [[float(x) for x in line.split()] for line in f if line.strip()]
+        except (OSError, ValueError) as e:
+            raise SimulationError(f"{path}: cannot read the sweep ({e})")
+        if names != ["frequency", "s21_db"] or len(rows) != TUNE_POINTS:
+            raise SimulationError(f"{path}: not a sweep of {TUNE_POINTS} points of s21_db")
+        sweeps[t] = ([r[0] for r in rows], [r[1] for r in rows])
+    return sweeps
 
 
 def _instance_line(name, d, g, s, p):
@@ -281,6 +325,95 @@ def passive_run(header, core, out, folder):
     return values
 
 
+# lna_tank alone: its admittance at D on each TUNE code, at the band's middle
+F_TANK = 2.44e9
+
+
+def tank_run(header, netlist_path, folder):
+    """lna_tank with D held at the corner's VDD (ac 1), awake, its TUNE pins driven through 200 ohm as
+    the benches drive them: C = Im(Y)/w and Q = Im(Y)/Re(Y) at 2.44 GHz on each TUNE code, and the
+    locked code of benches/bench_tune.sp."""
+    tank = tank_source(netlist_path)
+    control = ["let locked = tune_locked", "echo MODEL tune_locked $&locked"]
+    for t in TUNE_CODES:
+        control += [f"alterparam tune={t}", "reset", f"ac lin 1 {F_TANK:g} {F_TANK:g}",
+                    "let y = -i(vd)", f"let c = imag(y)/(2*pi*{F_TANK:g})", "let q = imag(y)/real(y)",
+                    f"echo MODEL c_t{t} $&c", f"echo MODEL q_t{t} $&q"]
+    deck = f"""* model: lna_tank alone at D on every TUNE code
+.include {header}
+.include {tank or netlist_path}
+.include {ROOT}/benches/bench_tune.sp
+VDDT vdd 0 {{vdd}}
+VD d 0 dc {{vdd}} ac 1
+VPDS pds 0 0
+RPD pds pd 200
+XTANK d tune2 tune1 tune0 vdd 0 pd lna_tank
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+    values = run_ngspice(deck, folder, "tank")
+    locked = _need(values, "tune_locked", "tank")
+    if locked not in TUNE_CODES:
+        raise SimulationError(f"tank: the locked TUNE code {locked:g} is not one of 0..7")
+    c = [_need(values, f"c_t{t}", "tank") for t in TUNE_CODES]
+    q = [_need(values, f"q_t{t}", "tank") for t in TUNE_CODES]
+    return {"f_hz": F_TANK, "locked": int(locked), "c": c, "q": q}
+
+
+# VB1 and g1 for the settling equation: the IREF pin forced, FC closed, code 1, read at 1 MHz
+F_BIAS = 1e6
+BIAS_STEPS = 24
+
+
+def bias_run(header, netlist_path, folder, vb1):
+    """The macro awake at code 1 with a voltage source on the IREF pin in place of the bench's mirror.
+    FC closed: the capacitance on VB1, C(V) = Im(i/v(VB1))/w with i the pin's current, at
+    BIAS_STEPS + 1 levels from 0 to vb1 (read at VB1, past the PD break's resistance).
+    At vb1 with FC closed and then open: the pin current and the voltages of VB1 and g1 (complex, per
+    volt of the pin)."""
+    top, lg = macro_top(netlist_path)
+    levels = [vb1 * j / BIAS_STEPS for j in range(BIAS_STEPS + 1)]
+    probes = ["let y = -i(vf)", "let v1 = v(xdut.xcore.vb1)", f"let v2 = v(xdut.xcore.{netlist.GATE})"]
+    control = ["alterparam code=1", "alterparam fc=1", "reset"]
+    for j, level in enumerate(levels):
+        control += [f"alter vf dc={level:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
+                    f"let c = imag(-i(vf)/v(xdut.xcore.vb1))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c"]
+    for fc in (1, 0):
+        control += [f"alterparam fc={fc}", "reset", f"alter vf dc={vb1:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}"]
+        control += probes
+        for name in ("y", "v1", "v2"):
+            control += [f"let x = real({name})", f"echo MODEL {name}_re_fc{fc} $&x",
+                        f"let x = imag({name})", f"echo MODEL {name}_im_fc{fc} $&x"]
+    deck = f"""* model: VB1 and g1 with the IREF pin forced, code 1
+.include {header}
+{top}
+.include {ROOT}/benches/bench_tune.sp
+.include {ROOT}/benches/bench_pins.sp
+VDDS vdd 0 {{vdd}}
+VF iref 0 dc 0 ac 1
+RS p1 0 50
+{lg}
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
+RL rfout 0 50
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+    values = run_ngspice(deck, folder, "bias")
+    capacitance = [_need(values, f"c_{j}", "bias") for j in range(len(levels))]
+    at_vb1 = {}
+    for fc in (1, 0):
+        for name in ("y", "v1", "v2"):
+            at_vb1[f"{name}_fc{fc}"] = complex(_need(values, f"{name}_re_fc{fc}", "bias"),
+                                               _need(values, f"{name}_im_fc{fc}", "bias"))
+    return levels, capacitance, at_vb1
+
+
 # wake-up settling: FC held closed, PD released at T_RELEASE, code 1 (VB3 charged by one LSB)
 T_RELEASE = 20e-9
 T_SETTLE_RUN = 800e-9
@@ -289,7 +422,8 @@ SETTLE_TOLERANCE = 2e-3
 
 def settle_run(header, netlist_path, folder):
     """The macro waking at code 1 with FC held closed: the times after PD's release at which VB1 and
-    VB3 last leave a band of +-2 mV about their final values (about 0.1 dB of gain at gm/Id near 13)."""
+    VB3 last leave a band of +-2 mV about their final values (about 0.1 dB of gain at gm/Id near 13).
+    Every pin is driven through 200 ohm, PD with a 100 ps edge."""
     top, lg = macro_top(netlist_path)
     deck = f"""* model: bias settling after PD's release, FC held closed, code 1
 .include {header}
@@ -304,8 +438,10 @@ VPD pds 0 pwl(0 {{vdd}} {T_RELEASE:g} {{vdd}} {T_RELEASE + 100e-12:g} 0)
 RPD pds pd 200
 VFC fcs 0 {{vdd}}
 RFC fcs fc 200
-VG2 g2 0 0
-VG1 g1 0 0
+VG2 g2s 0 0
+RG2 g2s g2 200
+VG1 g1s 0 0
+RG1 g1s g1 200
 VG0 g0s 0 {{vdd}}
 RG0 g0s g0 200
 .save v(xdut.xcore.vb1) v(xdut.xcore.vb3)

@@ -175,7 +175,9 @@ def corner_table(run):
         row = [label, limit]
         for corner in CORNERS:
             folder = f"{run}/{bench}/{corner}" if bench else schematic_noise(corner)
-            row.append(form.format(pick(figures(folder), folder)) if os.path.isdir(folder) else "")
+            if not os.path.isdir(folder):
+                raise DatasheetError(f"{folder}: missing (the {bench} bench's run at {corner})")
+            row.append(form.format(pick(figures(folder), folder)))
         rows.append(row)
     header = ["figure", "limit"] + list(CORNERS)
     return list_table("Over the corners of the specification table", header, rows), markdown_table(header, rows)
@@ -254,7 +256,7 @@ def sweep(path):
 
 def plot_s_parameters(run):
     model = parameters.load(f"{run}/model/tt/parameters.json")
-    c, f0 = model["circuit"], model["f0_hz"]
+    c, f0 = lna.tuned(model), model["f0_hz"]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     colours = plt.cm.viridis(np.linspace(0, 0.9, 8))
     for k in CODES:

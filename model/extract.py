@@ -82,6 +82,22 @@ def wiring(core, out):
             "c_d": netlist.wiring_capacitance(core, netlist.DRAIN)[0], "c_out": c_out}
 
 
+def settling(levels, capacitance, at_vb1, iref, rb):
+    """VB1 and g1 for lna.bias_settling, from blocks.bias_run. The charge C*Vb1 is C(V) integrated from
+    0 to Vb1. With FC open only RB feeds g1, so the known RB gives g1's admittance; with FC closed that
+    admittance gives the current through the switch, hence the switch with RB beside it (r_fc), and
+    the rest of the pin's current is VB1's own (its diodes' conductance and its capacitance)."""
+    w = 2 * math.pi * blocks.F_BIAS
+    vb1 = levels[-1]
+    charge = float(np.trapezoid(capacitance, levels))
+    y_g1 = (at_vb1["v1_fc0"] - at_vb1["v2_fc0"]) / (rb * at_vb1["v2_fc0"])
+    i_g1 = y_g1 * at_vb1["v2_fc1"]
+    r_fc = ((at_vb1["v1_fc1"] - at_vb1["v2_fc1"]) / i_g1).real
+    y_vb1 = (at_vb1["y_fc1"] - i_g1) / at_vb1["v1_fc1"]
+    return {"iref": iref, "vb1": vb1, "c_charge": charge / vb1, "c_vb1": y_vb1.imag / w, "c_g1": y_g1.imag / w,
+            "g_vb1": y_vb1.real, "r_fc": r_fc}
+
+
 def extract(header, netlist_path, folder, corner, temp_c):
     """Runs the block simulations; returns (parameters, the transistors' own figures per code)."""
     cells = netlist.read_subcircuits(netlist_path)
@@ -96,6 +112,8 @@ def extract(header, netlist_path, folder, corner, temp_c):
     values = blocks.device_run(header, groups, ops, folder)
     noise = blocks.noise_run(header, groups, ops, folder)
     passives = blocks.passive_run(header, core, out, folder)
+    tank = blocks.tank_run(header, netlist_path, folder)
+    bias = settling(*blocks.bias_run(header, netlist_path, folder, ops[1]["vb1"]), ops[1]["i_iref"], passives["rb"])
 
     circuit = dict(blocks.coil_values())
     circuit.update({key: passives[key] for key in ("c0", "cex", "c_aux", "c1", "c2", "r2", "r_shunt", "rb")})
@@ -107,7 +125,8 @@ def extract(header, netlist_path, folder, corner, temp_c):
                       "m2": cascode(values, groups["m2"], "m2", k, w),
                       "m4": cascode(values, groups["m4"], "m4", k, w),
                       "clamp": clamp(values, groups["clamp"], k, w)})
-    parameters = {"corner": corner, "temp_c": temp_c, "f0_hz": blocks.F0, "circuit": circuit, "codes": codes}
+    parameters = {"corner": corner, "temp_c": temp_c, "f0_hz": blocks.F0, "circuit": circuit, "codes": codes,
+                  "tank": tank, "bias": bias}
     transistors = []
     for op in ops:
         s11 = complex(op["s11re"], op["s11im"])

@@ -1,7 +1,8 @@
 """The auxiliary-branch LNA in closed form: the input impedance with the aux branch as a shunt on the
-gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm, the noise figure,
-and IIP3 by derivative superposition. The functions of one gain code take the angular frequency w,
-the circuit values c and the device values d of that code (as model/parameters.py lists them)."""
+gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm with the band-tuning
+tank at D, the noise figure, IIP3 by derivative superposition, and the bias settling after wake-up.
+The functions of one gain code take the angular frequency w, the circuit values c at one TUNE code
+(tuned() adds the tank's) and the device values d of that code (as model/parameters.py lists them)."""
 import math
 
 import numpy as np
@@ -24,6 +25,21 @@ def capacitor(w, farad):
 
 def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
+
+
+def tank_admittance(w, farad, q, f_tank):
+    """lna_tank at D as a series R-C that has capacitance `farad` and quality factor q at f_tank in its
+    parallel form (Y = w*C/Q + j*w*C there): Y = j*w*C*(1 + 1/Q^2)/(1 + j*w/(w_t*Q)). The loss is the
+    on switches' channel in series with their units, so it grows with frequency."""
+    w_t = 2 * math.pi * f_tank
+    return 1j * w * farad * (1 + 1 / q ** 2) / (1 + 1j * w / (w_t * q))
+
+
+def tuned(parameters, tune=None):
+    """The circuit values with the tank's at one TUNE code (default: the locked code)."""
+    tank = parameters["tank"]
+    t = tank["locked"] if tune is None else tune
+    return dict(parameters["circuit"], c_tank=tank["c"][t], q_tank=tank["q"][t], f_tank=tank["f_hz"])
 
 
 def source_impedance(w, c, f0):
@@ -87,9 +103,10 @@ def cascode_output(w, lower, cascode, c_node):
 
 
 def drain_admittance(w, c, d, f0):
-    """Everything at D: Ld, both cascodes, the clamp, wiring, and lna_out with its load."""
+    """Everything at D: Ld, the tank, both cascodes, the clamp, wiring, and lna_out with its load."""
     z_out, _ = output_network(w, c)
     return (1 / coil(w, c["ld"], c["q_ld"], f0) + 1j * w * c["c_d"] + 1 / z_out
+            + tank_admittance(w, c["c_tank"], c["q_tank"], c["f_tank"])
             + d["clamp"]["gdd"] + 1j * w * d["clamp"]["cdd"]
             + cascode_output(w, d["m1"], d["m2"], c["c_d1"]) + cascode_output(w, d["m3"], d["m4"], c["c_d3"]))
 
@@ -189,8 +206,8 @@ def noise_figure(w, c, d, f0, temp_c):
     """F = 1 + (output noise of each source)/(output noise of the 50 ohm source at 290 K).
     Sources: the losses of Lg and Ls and M1's gate resistance in series with the input, RB's current
     at g1, M1's drain noise (half of it reaches D when the input is matched), M3's drain noise (not
-    degenerated: all of it reaches D) and Ld's loss. Left out: the cascodes, the noise of M1 coupled
-    back to g3, the resistors of lna_out."""
+    degenerated: all of it reaches D) and the losses of Ld and the tank. Left out: the cascodes, the
+    noise of M1 coupled back to g3, the resistors of lna_out."""
     temp = temp_c + 273.15
     m1, m3 = d["m1"], d["m3"]
     state = solve(w, c, d, f0)
@@ -218,6 +235,7 @@ def noise_figure(w, c, d, f0, temp_c):
     noise += 4 * K_BOLTZMANN * temp * m3["gamma"] * m3["gm"] * abs(alpha3) ** 2
 
     noise += 4 * K_BOLTZMANN * temp * (1 / coil(w, c["ld"], c["q_ld"], f0)).real
+    noise += 4 * K_BOLTZMANN * temp * tank_admittance(w, c["c_tank"], c["q_tank"], c["f_tank"]).real
     return 10 * math.log10(1 + noise / source)
 
 
@@ -242,8 +260,8 @@ def db(x):
 
 
 def figures(parameters):
-    """Per code at f0: S11 and S21 (dB), NF (dB), IIP3 (dBm)."""
-    c, f0 = parameters["circuit"], parameters["f0_hz"]
+    """Per code at f0 with the locked TUNE code: S11 and S21 (dB), NF (dB), IIP3 (dBm)."""
+    c, f0 = tuned(parameters), parameters["f0_hz"]
     w = 2 * math.pi * f0
     rows = []
     for d in parameters["codes"]:
@@ -251,3 +269,31 @@ def figures(parameters):
                      "nf_db": noise_figure(w, c, d, f0, parameters["temp_c"]),
                      "iip3_dbm": iip3_dbm(w, c, d, f0)})
     return rows
+
+
+def gain_sweep_db(parameters, frequencies, code=7, tune=None):
+    """S21 in dB at each frequency (Hz) on one gain code and TUNE code. The device values stay those
+    read at f0, and the coils keep the R of their Q at f0."""
+    c, f0, d = tuned(parameters, tune), parameters["f0_hz"], parameters["codes"][code]
+    return [float(db(s21(2 * math.pi * f, c, d, f0))) for f in frequencies]
+
+
+# Bias settling after PD's release, FC closed
+
+def bias_settling(bias):
+    """t_settle = C*Vb1/IREF + 5*tau. IREF first slews VB1 and g1, tied by the closed FC switch, from
+    0 V; C is the capacitance that holds their charge at Vb1 (M1's gate capacitance grows as it turns
+    on, so C is larger than the one at 0 V). Then VB1 (c_vb1, held by the diodes' conductance g_vb1)
+    and g1 (c_g1, behind r_fc, RB with the switch across it) settle as two RC sections, whose slower
+    time constant is the larger root of tau^2 - b*tau + a = 0 with b = (c_vb1 + c_g1)/g_vb1 +
+    r_fc*c_g1 and a = r_fc*c_vb1*c_g1/g_vb1. Five of them leave 0.7% of the step.
+
+    The transient of the macro waking at code 1 (blocks.settle_run, VB1 and VB3 within 2 mV) checks
+    it. Tolerance: 15% of the transient's time at every corner, about one clock period at the slowest
+    corner, so that N_FC from either differs by at most one cycle. Left out: VB3, which rises only
+    once VCAS has charged and then pulls g1 (so VB1) by a few mV through C_AUX."""
+    slew = bias["c_charge"] * bias["vb1"] / bias["iref"]
+    b = (bias["c_vb1"] + bias["c_g1"]) / bias["g_vb1"] + bias["r_fc"] * bias["c_g1"]
+    a = bias["r_fc"] * bias["c_vb1"] * bias["c_g1"] / bias["g_vb1"]
+    tau = (b + math.sqrt(b * b - 4 * a)) / 2
+    return {"slew": slew, "tau": tau, "t_settle": slew + 5 * tau}

@@ -11,6 +11,7 @@ AUX_DRAIN = "xrf_d3"
 SOURCE = "SRC"
 DRAIN = "D"
 CASCODE_GATE = "vcas"
+BIAS = "vb1"
 GROUND = "VSS"
 SUPPLY = "VDD"
 

@@ -22,8 +22,15 @@ CIRCUIT_KEYS = (
     "c0", "cex", "c_aux", "c1", "c2", "r2", "r_shunt", "c_out", "rb",
     "c_rfin", "c_g1", "c_g1_src", "c_g1_g3", "c_g1_rfin", "c_src", "c_g3", "c_d1", "c_d3", "c_d",
 )
-TOP_KEYS = ("corner", "temp_c", "f0_hz", "circuit", "codes")
+# lna_tank at D: its capacitance and Q at f_hz on each TUNE code, and the locked TUNE code.
+TANK_KEYS = ("f_hz", "locked", "c", "q")
+# VB1 and g1 at code 1 with FC closed: IREF into the pin (A), the settled VB1 (V), the capacitance that
+# holds the charge from 0 to VB1 (c_charge) and the small-signal ones at VB1 (F), VB1's conductance (S),
+# and RB with the closed FC switch beside it (ohm).
+BIAS_KEYS = ("iref", "vb1", "c_charge", "c_vb1", "c_g1", "g_vb1", "r_fc")
+TOP_KEYS = ("corner", "temp_c", "f0_hz", "circuit", "codes", "tank", "bias")
 N_CODES = 8
+N_TUNE = 8
 
 
 class ParameterError(Exception):
@@ -52,7 +59,32 @@ def validate(data, source="parameters"):
     for k, code in enumerate(codes):
         for device, keys in DEVICE_KEYS.items():
             _require(code.get(device) if isinstance(code, dict) else None, keys, f"{source}: code {k} {device}")
+    _validate_tank(data["tank"], f"{source}: tank")
+    _require(data["bias"], BIAS_KEYS, f"{source}: bias")
+    for key in BIAS_KEYS:
+        if data["bias"][key] <= 0:
+            raise ParameterError(f"{source}: bias.{key} is not positive ({data['bias'][key]!r})")
     return data
+
+
+def _validate_tank(tank, where):
+    if not isinstance(tank, dict):
+        raise ParameterError(f"{where} is missing or not an object")
+    for key in TANK_KEYS:
+        if key not in tank:
+            raise ParameterError(f"{where} lacks {key}")
+    if _number(tank["f_hz"], f"{where}.f_hz") <= 0:
+        raise ParameterError(f"{where}.f_hz is not positive")
+    if isinstance(tank["locked"], bool) or tank["locked"] not in range(N_TUNE):
+        raise ParameterError(f"{where}.locked is not a TUNE code 0..{N_TUNE - 1} ({tank['locked']!r})")
+    for key in ("c", "q"):
+        values = tank[key]
+        if not isinstance(values, list) or len(values) != N_TUNE:
+            raise ParameterError(f"{where}.{key} must list {N_TUNE} TUNE codes")
+        for t, value in enumerate(values):
+            _number(value, f"{where}.{key}[{t}]")
+    if any(c < 0 for c in tank["c"]) or any(q <= 0 for q in tank["q"]):
+        raise ParameterError(f"{where}: a negative capacitance or a Q that is not positive")
 
 
 def _require(block, keys, where):

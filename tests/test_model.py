@@ -1,5 +1,5 @@
-"""The model's equations against hand-computed cases, its parameter file, its netlist reader and the
-sequencer's N_FC against the model's."""
+"""The model's equations against hand-computed cases, its parameter file, its netlist reader, the
+sequencer's N_FC against the model's and the datasheet's reading of a run."""
 import copy
 import json
 import math
@@ -28,8 +28,14 @@ def single_branch():
                "c_g1_rfin": 0.0, "c_src": TINY, "c_g3": 0.0, "c_d1": 0.0, "c_d3": 0.0,
                "c_d": 1 / (W0 ** 2 * 1e-9)}
     code = {"m1": device, "m3": aux, "m2": dict(ideal), "m4": dict(ideal), "clamp": {"gdd": 0.0, "cdd": 0.0}}
+    tank = {"f_hz": 2.44e9, "locked": 4, "c": [0.0] * 8, "q": [50.0] * 8}
     return {"corner": "hand", "temp_c": 16.85, "f0_hz": F0, "circuit": circuit,
-            "codes": [copy.deepcopy(code) for _ in range(8)]}
+            "codes": [copy.deepcopy(code) for _ in range(8)], "tank": tank, "bias": hand_bias()}
+
+
+def hand_bias():
+    return {"iref": 50e-6, "vb1": 0.5, "c_charge": 5e-12, "c_vb1": 2e-12, "c_g1": 3e-12, "g_vb1": 5e-4,
+            "r_fc": 1000.0}
 
 
 def test_single_branch_gain_match_and_noise():
@@ -55,7 +61,7 @@ def test_summed_transconductance_of_two_branches():
     d = p["codes"][7]
     p["circuit"]["c_aux"] = 1e-13
     d["m3"].update(gm=0.02, cgs=1e-13)
-    gm_total = lna.transconductance(W0, p["circuit"], d, F0)
+    gm_total = lna.transconductance(W0, lna.tuned(p), d, F0)
     assert abs(gm_total) == pytest.approx(0.030763, rel=2e-3)
     assert gm_total.imag == pytest.approx(-0.0085869, rel=5e-3)
 
@@ -113,6 +119,59 @@ def test_parameter_file_round_trip(tmp_path):
     assert lna.figures(parameters.load(path))[7]["s21_db"] == pytest.approx(8.4738, abs=0.01)
 
 
+def test_parameter_file_refuses_a_missing_tank_parameter(tmp_path):
+    path = tmp_path / "parameters.json"
+    p = single_branch()
+    del p["tank"]["q"]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="tank lacks q"):
+        parameters.load(str(path))
+    p = single_branch()
+    p["tank"]["c"] = p["tank"]["c"][:7]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="tank.c must list 8"):
+        parameters.load(str(path))
+    p = single_branch()
+    del p["tank"]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="missing tank"):
+        parameters.load(str(path))
+
+
+def test_tank_admittance_at_its_frequency():
+    # 0.5 pF with Q 40 at 2.44 GHz: Y = w*C*(1/Q + j) = 7.6655e-3*(0.025 + j) S
+    w = 2 * math.pi * 2.44e9
+    y = lna.tank_admittance(w, 0.5e-12, 40.0, 2.44e9)
+    assert y.imag == pytest.approx(7.6655e-3, rel=1e-4)
+    assert y.real == pytest.approx(7.6655e-3 / 40, rel=1e-4)
+
+
+def test_peak_predictor_on_a_hand_computed_tank():
+    # D carries Ld = 1 nH, c_d = 4.3982 pF, C1 = 50 fF into 50 ohm (49.93 fF there, about 28 uS) and
+    # the tank, 0.5 + 0.1*t pF with Q 20 (G about 0.75 mS): a loaded Q near 100 at D, so the gain
+    # peaks where Ld resonates the sum. TUNE 0: 4.9481 pF, 1/(2*pi*sqrt(1 nH * 4.9481 pF)) =
+    # 2.26255 GHz; TUNE 7: 5.6481 pF, 2.11770 GHz.
+    p = single_branch()
+    p["circuit"]["c1"] = 50e-15
+    p["tank"]["c"] = [0.5e-12 + 0.1e-12 * t for t in range(8)]
+    p["tank"]["q"] = [20.0] * 8
+    frequencies = [1.9e9 + 5e6 * i for i in range(121)]
+    assert bench.model_peak(p, frequencies, 0) == pytest.approx(2.26255e9, rel=2e-4)
+    assert bench.model_peak(p, frequencies, 7) == pytest.approx(2.11770e9, rel=2e-4)
+
+
+def test_bias_settling_by_hand():
+    # Slew 5 pF * 0.5 V / 50 uA = 50 ns. b = (2 + 3) pF / 0.5 mS + 1 kohm * 3 pF = 13 ns,
+    # a = 1 kohm * 2 pF * 3 pF / 0.5 mS = 12 ns^2, tau = (13 + sqrt(169 - 48))/2 = 12 ns,
+    # t_settle = 50 + 5*12 = 110 ns.
+    settle = lna.bias_settling(hand_bias())
+    assert settle["slew"] == pytest.approx(50e-9, rel=1e-9)
+    assert settle["tau"] == pytest.approx(12e-9, rel=1e-9)
+    assert settle["t_settle"] == pytest.approx(110e-9, rel=1e-9)
+    # with the switch ideal, one RC: tau = 5 pF / 0.5 mS = 10 ns
+    assert lna.bias_settling(dict(hand_bias(), r_fc=0.0))["tau"] == pytest.approx(10e-9, rel=1e-9)
+
+
 def test_netlist_reader_on_a_small_core():
     core = netlist.read_subcircuits(os.path.join(ROOT, "tests", "cases", "model_netlist.sp"))["lna_core"]
     groups = netlist.rf_devices(core)
@@ -162,3 +221,9 @@ def test_touchstone_sweep_reader(tmp_path):
     garbled.write_text("frequency s11re\n2.4e9 0.1\n")
     with pytest.raises(SystemExit, match="not a sweep"):
         touchstone.read_sweep(str(garbled))
+
+
+def test_datasheet_stops_on_a_missing_run_folder(tmp_path):
+    from model import datasheet
+    with pytest.raises(datasheet.DatasheetError, match=f"{tmp_path}/sp/tt: missing"):
+        datasheet.corner_table(str(tmp_path))
