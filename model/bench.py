@@ -70,10 +70,14 @@ def main():
         out += [f"model_peak_t{t}_ghz = {mp / 1e9:.4f}", f"transistor_peak_t{t}_ghz = {tp / 1e9:.4f}",
                 f"tune_peak_err_pct = {abs(mp - tp) / tp * 100:.3f}"]
 
-    settle = lna.bias_settling(model["bias"])
+    c_aux = model["circuit"]["c_aux"] + model["circuit"]["c_g1_g3"]
+    settle = lna.bias_settling(model["bias"], model["aux"], c_aux)
     t_settle, t_transient = settle["t_settle"], max(transient.values())
     n_fc = rtl_n_fc()
     out += [f"model_slew_ns = {settle['slew'] * 1e9:.1f}", f"model_tau_ns = {settle['tau'] * 1e9:.2f}",
+            f"model_slew_error_mv = {settle['v_error'] * 1e3:.1f}", f"model_vb1_ns = {settle['t_vb1'] * 1e9:.1f}",
+            f"model_vcas_ns = {settle['t_vcas'] * 1e9:.1f}", f"model_vb3_rise_ns = {settle['t_vb3'] * 1e9:.1f}",
+            f"model_recovery_ns = {settle['t_recovery'] * 1e9:.1f}", f"model_aux_ns = {settle['t_aux'] * 1e9:.1f}",
             f"model_settle_ns = {t_settle * 1e9:.1f}",
             f"settle_vb1_ns = {transient['vb1'] * 1e9:.1f}", f"settle_vb3_ns = {transient['vb3'] * 1e9:.1f}",
             f"settle_err_pct = {abs(t_settle - t_transient) / t_transient * 100:.1f}",

@@ -370,8 +370,8 @@ BIAS_STEPS = 24
 
 def bias_run(header, netlist_path, folder, vb1):
     """The macro awake at code 1 with a voltage source on the IREF pin in place of the bench's mirror.
-    FC closed: the capacitance on VB1, C(V) = Im(i/v(VB1))/w with i the pin's current, at
-    BIAS_STEPS + 1 levels from 0 to vb1 (read at VB1, past the PD break's resistance).
+    FC closed: the pin's DC current and the capacitance on VB1, C(V) = Im(i/v(VB1))/w with i the
+    pin's current, at BIAS_STEPS + 1 levels from 0 to vb1 (read at VB1, past the PD break's resistance).
     At vb1 with FC closed and then open: the pin current and the voltages of VB1 and g1 (complex, per
     volt of the pin)."""
     top, lg = macro_top(netlist_path)
@@ -379,7 +379,8 @@ def bias_run(header, netlist_path, folder, vb1):
     probes = ["let y = -i(vf)", "let v1 = v(xdut.xcore.vb1)", f"let v2 = v(xdut.xcore.{netlist.GATE})"]
     control = ["alterparam code=1", "alterparam fc=1", "reset"]
     for j, level in enumerate(levels):
-        control += [f"alter vf dc={level:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
+        control += [f"alter vf dc={level:.6f}", "op", "let i = -i(vf)", f"echo MODEL i_{j} $&i",
+                    f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
                     f"let c = imag(-i(vf)/v(xdut.xcore.vb1))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c"]
     for fc in (1, 0):
         control += [f"alterparam fc={fc}", "reset", f"alter vf dc={vb1:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}"]
@@ -406,12 +407,13 @@ set num_threads=1
 """
     values = run_ngspice(deck, folder, "bias")
     capacitance = [_need(values, f"c_{j}", "bias") for j in range(len(levels))]
+    current = [_need(values, f"i_{j}", "bias") for j in range(len(levels))]
     at_vb1 = {}
     for fc in (1, 0):
         for name in ("y", "v1", "v2"):
             at_vb1[f"{name}_fc{fc}"] = complex(_need(values, f"{name}_re_fc{fc}", "bias"),
                                                _need(values, f"{name}_im_fc{fc}", "bias"))
-    return levels, capacitance, at_vb1
+    return levels, capacitance, current, at_vb1
 
 
 # wake-up settling: FC held closed, PD released at T_RELEASE, code 1 (VB3 charged by one LSB)
@@ -480,3 +482,48 @@ echo MODEL done 1
             raise SimulationError(f"{path}: {name} has not settled 100 ns before the end of the run")
         times[name] = outside[-1] - T_RELEASE
     return times
+
+
+# VCAS and VB3 for the aux path of the settling: the macro awake at code 1, FC closed, one node forced
+AUX_STEPS = 24
+
+
+def aux_run(header, netlist_path, folder, vcas, vb3):
+    """The macro awake at code 1 with FC closed and the bench's IREF, with VCAS and then VB3 held by a
+    voltage source at AUX_STEPS + 1 levels from 0 to its settled value: at each level the current
+    that the circuit drives into the node (the source's, at DC), the node's capacitance
+    (Im(Y)/w at 1 MHz) and VB3."""
+    top, lg = macro_top(netlist_path)
+    result = {}
+    for name, settled in (("vcas", vcas), ("vb3", vb3)):
+        levels = [settled * j / AUX_STEPS for j in range(AUX_STEPS + 1)]
+        control = ["alterparam code=1", "alterparam fc=1", "reset"]
+        for j, level in enumerate(levels):
+            control += [f"alter vx dc={level:.6f}", "op",
+                        "let i = i(vx)", f"echo MODEL i_{j} $&i",
+                        "let v = v(xdut.xcore.vb3)", f"echo MODEL vb3_{j} $&v",
+                        f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
+                        f"let c = imag(-i(vx))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c"]
+        deck = f"""* model: {name.upper()} forced, code 1, FC closed
+.include {header}
+{top}
+.include {ROOT}/benches/bench_supply.sp
+.include {ROOT}/benches/bench_tune.sp
+.include {ROOT}/benches/bench_pins.sp
+VX xdut.xcore.{name} 0 dc 0 ac 1
+RS p1 0 50
+{lg}
+XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
+RL rfout 0 50
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+        values = run_ngspice(deck, folder, f"aux_{name}")
+        result[name] = {"levels": levels,
+                        "current": [_need(values, f"i_{j}", name) for j in range(len(levels))],
+                        "capacitance": [_need(values, f"c_{j}", name) for j in range(len(levels))],
+                        "vb3": [_need(values, f"vb3_{j}", name) for j in range(len(levels))]}
+    return result

@@ -82,9 +82,10 @@ def wiring(core, out):
             "c_d": netlist.wiring_capacitance(core, netlist.DRAIN)[0], "c_out": c_out}
 
 
-def settling(levels, capacitance, at_vb1, iref, rb):
-    """VB1 and g1 for lna.bias_settling, from blocks.bias_run. The charge C*Vb1 is C(V) integrated from
-    0 to Vb1. With FC open only RB feeds g1, so the known RB gives g1's admittance; with FC closed that
+def settling(levels, capacitance, current, at_vb1, iref, rb):
+    """VB1 and g1 for lna.vb1_settling, from blocks.bias_run. The charge C*Vb1 is C(V) integrated from
+    0 to Vb1, and C(V) with the pin's DC current (the diodes') at each level is kept for the slew's
+    error. With FC open only RB feeds g1, so the known RB gives g1's admittance; with FC closed that
     admittance gives the current through the switch, hence the switch with RB beside it (r_fc), and
     the rest of the pin's current is VB1's own (its diodes' conductance and its capacitance)."""
     w = 2 * math.pi * blocks.F_BIAS
@@ -95,7 +96,23 @@ def settling(levels, capacitance, at_vb1, iref, rb):
     r_fc = ((at_vb1["v1_fc1"] - at_vb1["v2_fc1"]) / i_g1).real
     y_vb1 = (at_vb1["y_fc1"] - i_g1) / at_vb1["v1_fc1"]
     return {"iref": iref, "vb1": vb1, "c_charge": charge / vb1, "c_vb1": y_vb1.imag / w, "c_g1": y_g1.imag / w,
-            "g_vb1": y_vb1.real, "r_fc": r_fc}
+            "g_vb1": y_vb1.real, "r_fc": r_fc, "v_levels": list(levels), "c_levels": list(capacitance),
+            "i_levels": list(current)}
+
+
+def aux_path(runs):
+    """VCAS and VB3 for lna.aux_settling, from blocks.aux_run. With VB3 forced, the source's current
+    is the LSB's less M5's, and M5 carries nothing at 0 V: so I_lsb is the current at 0 V and M5's
+    current at V is I_lsb - i(V). With VCAS forced, VB3 is free and M5 carries the LSB's whole
+    current, which is then M5's current at the VB3 read there."""
+    vcas, vb3 = runs["vcas"], runs["vb3"]
+    i_lsb = vb3["current"][0]
+    m5 = [i_lsb - i for i in vb3["current"]]
+    lsb = [float(np.interp(v, vb3["levels"], m5)) for v in vcas["vb3"]]
+    c_vb3 = float(np.trapezoid(vb3["capacitance"], vb3["levels"])) / vb3["levels"][-1]
+    return {"vcas_levels": list(vcas["levels"]), "vcas_current": list(vcas["current"]),
+            "vcas_capacitance": list(vcas["capacitance"]), "lsb_current": lsb,
+            "vb3": vb3["levels"][-1], "c_vb3": c_vb3, "i_lsb": i_lsb}
 
 
 def extract(header, netlist_path, folder, corner, temp_c):
@@ -114,6 +131,7 @@ def extract(header, netlist_path, folder, corner, temp_c):
     passives = blocks.passive_run(header, core, out, folder)
     tank = blocks.tank_run(header, netlist_path, folder)
     bias = settling(*blocks.bias_run(header, netlist_path, folder, ops[1]["vb1"]), ops[1]["i_iref"], passives["rb"])
+    aux = aux_path(blocks.aux_run(header, netlist_path, folder, ops[1]["vcas"], ops[1]["g3"]))
 
     circuit = dict(blocks.coil_values())
     circuit.update({key: passives[key] for key in ("c0", "cex", "c_aux", "c1", "c2", "r2", "r_shunt", "rb")})
@@ -126,7 +144,7 @@ def extract(header, netlist_path, folder, corner, temp_c):
                       "m4": cascode(values, groups["m4"], "m4", k, w),
                       "clamp": clamp(values, groups["clamp"], k, w)})
     parameters = {"corner": corner, "temp_c": temp_c, "f0_hz": blocks.F0, "circuit": circuit, "codes": codes,
-                  "tank": tank, "bias": bias}
+                  "tank": tank, "bias": bias, "aux": aux}
     transistors = []
     for op in ops:
         s11 = complex(op["s11re"], op["s11im"])

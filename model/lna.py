@@ -280,20 +280,131 @@ def gain_sweep_db(parameters, frequencies, code=7, tune=None):
 
 # Bias settling after PD's release, FC closed
 
-def bias_settling(bias):
-    """t_settle = C*Vb1/IREF + 5*tau. IREF first slews VB1 and g1, tied by the closed FC switch, from
-    0 V; C is the capacitance that holds their charge at Vb1 (M1's gate capacitance grows as it turns
-    on, so C is larger than the one at 0 V). Then VB1 (c_vb1, held by the diodes' conductance g_vb1)
-    and g1 (c_g1, behind r_fc, RB with the switch across it) settle as two RC sections, whose slower
-    time constant is the larger root of tau^2 - b*tau + a = 0 with b = (c_vb1 + c_g1)/g_vb1 +
-    r_fc*c_g1 and a = r_fc*c_vb1*c_g1/g_vb1. Five of them leave 0.7% of the step.
+SETTLE_BAND = 2e-3
+
+
+def slew_time(bias):
+    """IREF charging VB1 and g1, tied by the closed FC switch, from 0 V: C*Vb1/IREF, with C the
+    capacitance that holds their charge at Vb1 (M1's gate capacitance grows as it turns on)."""
+    return bias["c_charge"] * bias["vb1"] / bias["iref"]
+
+
+def two_section_tau(bias):
+    """The slower time constant of VB1 (c_vb1, held by the diodes' conductance g_vb1) and g1 (c_g1,
+    behind r_fc, RB with the FC switch across it): the larger root of tau^2 - b*tau + a = 0 with
+    b = (c_vb1 + c_g1)/g_vb1 + r_fc*c_g1 and a = r_fc*c_vb1*c_g1/g_vb1."""
+    b = (bias["c_vb1"] + bias["c_g1"]) / bias["g_vb1"] + bias["r_fc"] * bias["c_g1"]
+    a = bias["r_fc"] * bias["c_vb1"] * bias["c_g1"] / bias["g_vb1"]
+    return (b + math.sqrt(b * b - 4 * a)) / 2
+
+
+def slew_error(bias):
+    """The error VB1 still has when the slew time is over. The pin's node charges as
+    C(V)*dV/dt = IREF - I(V), with C(V) and the diode current I(V) read at the forced pin, so
+    t(V) = integral of C/(IREF - I) from 0; the diode takes a growing share of IREF near Vb1, and VB1
+    stands short of it at t = C*Vb1/IREF by the error returned."""
+    levels, capacitance, current = bias["v_levels"], bias["c_levels"], bias["i_levels"]
+    t_slew = slew_time(bias)
+    t = 0.0
+    for j in range(len(levels) - 1):
+        dv = levels[j + 1] - levels[j]
+        drive = bias["iref"] - (current[j] + current[j + 1]) / 2
+        if drive <= 0:
+            break
+        step = (capacitance[j] + capacitance[j + 1]) / 2 * dv / drive
+        if t + step >= t_slew:
+            return bias["vb1"] - (levels[j] + dv * (t_slew - t) / step)
+        t += step
+    return bias["vb1"] - levels[j]
+
+
+def vb1_settling(bias):
+    """The VB1 path: the slew, then the slower time constant of VB1 and g1 for as many of them as
+    take the error left by the slew down to SETTLE_BAND: t = C*Vb1/IREF + tau*ln(V_error/2 mV)."""
+    error = slew_error(bias)
+    tail = two_section_tau(bias) * math.log(error / SETTLE_BAND) if error > SETTLE_BAND else 0.0
+    return {"slew": slew_time(bias), "tau": two_section_tau(bias), "v_error": error,
+            "t_vb1": slew_time(bias) + tail}
+
+
+def charge_time(levels, capacitance, current, upto):
+    """Time for `current` (A, per level) to charge `capacitance` (F, per level) from levels[0] to
+    upto: the sum of C*dV/I over the levels."""
+    t = 0.0
+    for j in range(len(levels) - 1):
+        if levels[j] >= upto:
+            break
+        top = min(levels[j + 1], upto)
+        t += (capacitance[j] + capacitance[j + 1]) / (current[j] + current[j + 1]) * (top - levels[j])
+    return t
+
+
+def crossing(levels, values, target):
+    """The level at which values (rising with the levels) first reach target, interpolated."""
+    for j in range(len(levels) - 1):
+        if values[j + 1] >= target:
+            share = (target - values[j]) / (values[j + 1] - values[j])
+            return levels[j] + share * (levels[j + 1] - levels[j])
+    return levels[-1]
+
+
+def lsb_turn_on(aux):
+    """VCAS at which the LSB's current reaches 10% and 90% of its settled value: the DAC's reference
+    leg is cascoded at VCAS, so VB3 waits for VCAS, and then rises as VCAS passes this window."""
+    settled = aux["lsb_current"][-1]
+    return (crossing(aux["vcas_levels"], aux["lsb_current"], 0.1 * settled),
+            crossing(aux["vcas_levels"], aux["lsb_current"], 0.9 * settled))
+
+
+def vb3_rise_time(aux):
+    """VB3's rise: the longer of VCAS's passage through the LSB's turn-on window (the replica's
+    current into the bypass) and one LSB charging VB3's node from 0: C_vb3*Vb3/I_lsb."""
+    low, high = lsb_turn_on(aux)
+    args = (aux["vcas_levels"], aux["vcas_capacitance"], aux["vcas_current"])
+    window = charge_time(*args, high) - charge_time(*args, low)
+    return max(window, aux["c_vb3"] * aux["vb3"] / aux["i_lsb"])
+
+
+def kick_recovery(bias, c_aux, step, rise, dt=1e-10):
+    """g1's recovery from VB3's step: VB3 rising by `step` over `rise` drives C_AUX*step/rise into
+    g1, which reaches VB1 through r_fc. The two sections of two_section_tau, integrated exactly over
+    steps of dt from rest; returns the time from the start of the rise at which VB1 is last more than
+    SETTLE_BAND from its final value (0 if never)."""
+    a = np.array([[-(bias["g_vb1"] + 1 / bias["r_fc"]) / bias["c_vb1"], 1 / (bias["r_fc"] * bias["c_vb1"])],
+                  [1 / (bias["r_fc"] * bias["c_g1"]), -1 / (bias["r_fc"] * bias["c_g1"])]])
+    drive = np.array([0.0, c_aux * step / rise / bias["c_g1"]])
+    roots, vectors = np.linalg.eig(a)
+    phi = (vectors @ np.diag(np.exp(roots * dt)) @ np.linalg.inv(vectors)).real
+    gamma = np.linalg.solve(a, (phi - np.eye(2)) @ drive)
+    state = np.zeros(2)
+    last = 0.0
+    driven = round(rise / dt)
+    for n in range(driven + round(20 * two_section_tau(bias) / dt)):
+        state = phi @ state + (gamma if n < driven else 0.0)
+        if abs(state[0]) > SETTLE_BAND:
+            last = (n + 1) * dt
+    return last
+
+
+def aux_settling(bias, aux, c_aux):
+    """The aux path: VCAS's feed (the replica, a copy of Mb1) starts once the slew has brought VB1
+    up; the replica's current charges the VCAS bypass to the start of the LSB's turn-on window; VB3
+    then rises over vb3_rise_time, and its step reaches VB1 through C_AUX. t_aux is the later of the
+    end of VB3's rise and VB1's recovery."""
+    low, _ = lsb_turn_on(aux)
+    t_vcas = charge_time(aux["vcas_levels"], aux["vcas_capacitance"], aux["vcas_current"], low)
+    rise = vb3_rise_time(aux)
+    start = slew_time(bias) + t_vcas
+    recovery = kick_recovery(bias, c_aux, aux["vb3"], rise)
+    return {"t_vcas": t_vcas, "t_vb3": rise, "t_recovery": recovery, "t_aux": start + max(rise, recovery)}
+
+
+def bias_settling(bias, aux, c_aux):
+    """t_settle, the later of the VB1 path and the aux path.
 
     The transient of the macro waking at code 1 (blocks.settle_run, VB1 and VB3 within 2 mV) checks
     it. Tolerance: 15% of the transient's time at every corner, about one clock period at the slowest
-    corner, so that N_FC from either differs by at most one cycle. Left out: VB3, which rises only
-    once VCAS has charged and then pulls g1 (so VB1) by a few mV through C_AUX."""
-    slew = bias["c_charge"] * bias["vb1"] / bias["iref"]
-    b = (bias["c_vb1"] + bias["c_g1"]) / bias["g_vb1"] + bias["r_fc"] * bias["c_g1"]
-    a = bias["r_fc"] * bias["c_vb1"] * bias["c_g1"] / bias["g_vb1"]
-    tau = (b + math.sqrt(b * b - 4 * a)) / 2
-    return {"slew": slew, "tau": tau, "t_settle": slew + 5 * tau}
+    corner, so that N_FC from either differs by at most one cycle."""
+    vb1 = vb1_settling(bias)
+    tail = aux_settling(bias, aux, c_aux)
+    return dict(vb1, **tail, t_settle=max(vb1["t_vb1"], tail["t_aux"]))

@@ -26,9 +26,15 @@ CIRCUIT_KEYS = (
 TANK_KEYS = ("f_hz", "locked", "c", "q")
 # VB1 and g1 at code 1 with FC closed: IREF into the pin (A), the settled VB1 (V), the capacitance that
 # holds the charge from 0 to VB1 (c_charge) and the small-signal ones at VB1 (F), VB1's conductance (S),
-# and RB with the closed FC switch beside it (ohm).
+# and RB with the closed FC switch beside it (ohm); then per forced pin level (V) the capacitance and
+# the diode current.
 BIAS_KEYS = ("iref", "vb1", "c_charge", "c_vb1", "c_g1", "g_vb1", "r_fc")
-TOP_KEYS = ("corner", "temp_c", "f0_hz", "circuit", "codes", "tank", "bias")
+BIAS_CURVES = ("v_levels", "c_levels", "i_levels")
+# VCAS and VB3 at code 1: per forced VCAS level (V) the current into the bypass (A), its capacitance
+# (F) and the LSB's current; the settled VB3, its node's capacitance and one LSB's current.
+AUX_KEYS = ("vb3", "c_vb3", "i_lsb")
+AUX_CURVES = ("vcas_levels", "vcas_current", "vcas_capacitance", "lsb_current")
+TOP_KEYS = ("corner", "temp_c", "f0_hz", "circuit", "codes", "tank", "bias", "aux")
 N_CODES = 8
 N_TUNE = 8
 
@@ -64,7 +70,30 @@ def validate(data, source="parameters"):
     for key in BIAS_KEYS:
         if data["bias"][key] <= 0:
             raise ParameterError(f"{source}: bias.{key} is not positive ({data['bias'][key]!r})")
+    _require_curves(data["bias"], BIAS_CURVES, f"{source}: bias")
+    _require(data["aux"], AUX_KEYS, f"{source}: aux")
+    for key in AUX_KEYS:
+        if data["aux"][key] <= 0:
+            raise ParameterError(f"{source}: aux.{key} is not positive ({data['aux'][key]!r})")
+    _require_curves(data["aux"], AUX_CURVES, f"{source}: aux")
     return data
+
+
+def _require_curves(block, keys, where):
+    """Lists of finite numbers, all of one length (at least two), the first of them rising."""
+    lengths = set()
+    for key in keys:
+        values = block.get(key)
+        if not isinstance(values, list) or len(values) < 2:
+            raise ParameterError(f"{where}.{key} must list at least two levels")
+        for j, value in enumerate(values):
+            _number(value, f"{where}.{key}[{j}]")
+        lengths.add(len(values))
+    if len(lengths) != 1:
+        raise ParameterError(f"{where}: {', '.join(keys)} differ in length")
+    levels = block[keys[0]]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ParameterError(f"{where}.{keys[0]} does not rise")
 
 
 def _validate_tank(tank, where):

@@ -30,12 +30,18 @@ def single_branch():
     code = {"m1": device, "m3": aux, "m2": dict(ideal), "m4": dict(ideal), "clamp": {"gdd": 0.0, "cdd": 0.0}}
     tank = {"f_hz": 2.44e9, "locked": 4, "c": [0.0] * 8, "q": [50.0] * 8}
     return {"corner": "hand", "temp_c": 16.85, "f0_hz": F0, "circuit": circuit,
-            "codes": [copy.deepcopy(code) for _ in range(8)], "tank": tank, "bias": hand_bias()}
+            "codes": [copy.deepcopy(code) for _ in range(8)], "tank": tank, "bias": hand_bias(), "aux": hand_aux()}
 
 
 def hand_bias():
     return {"iref": 50e-6, "vb1": 0.5, "c_charge": 5e-12, "c_vb1": 2e-12, "c_g1": 3e-12, "g_vb1": 5e-4,
-            "r_fc": 1000.0}
+            "r_fc": 1000.0, "v_levels": [0.0, 0.25, 0.5], "c_levels": [5e-12] * 3, "i_levels": [0.0, 0.0, 40e-6]}
+
+
+def hand_aux():
+    return {"vcas_levels": [0.0, 0.5, 1.0], "vcas_current": [100e-6, 100e-6, 50e-6],
+            "vcas_capacitance": [8e-12] * 3, "lsb_current": [0.0, 50e-6, 60e-6],
+            "vb3": 0.45, "c_vb3": 1.5e-12, "i_lsb": 60e-6}
 
 
 def test_single_branch_gain_match_and_noise():
@@ -160,16 +166,81 @@ def test_peak_predictor_on_a_hand_computed_tank():
     assert bench.model_peak(p, frequencies, 7) == pytest.approx(2.11770e9, rel=2e-4)
 
 
-def test_bias_settling_by_hand():
+def test_vb1_path_by_hand():
     # Slew 5 pF * 0.5 V / 50 uA = 50 ns. b = (2 + 3) pF / 0.5 mS + 1 kohm * 3 pF = 13 ns,
-    # a = 1 kohm * 2 pF * 3 pF / 0.5 mS = 12 ns^2, tau = (13 + sqrt(169 - 48))/2 = 12 ns,
-    # t_settle = 50 + 5*12 = 110 ns.
-    settle = lna.bias_settling(hand_bias())
-    assert settle["slew"] == pytest.approx(50e-9, rel=1e-9)
-    assert settle["tau"] == pytest.approx(12e-9, rel=1e-9)
-    assert settle["t_settle"] == pytest.approx(110e-9, rel=1e-9)
+    # a = 1 kohm * 2 pF * 3 pF / 0.5 mS = 12 ns^2, tau = (13 + sqrt(169 - 48))/2 = 12 ns.
+    # The pin's node: 0 to 0.25 V with no diode current takes 5 pF * 0.25 V / 50 uA = 25 ns; above,
+    # 50 - 20 uA is left, 41.667 ns for the next 0.25 V, so at 50 ns it stands at 0.25 + 0.6*0.25 =
+    # 0.40 V, 100 mV short. t_vb1 = 50 + 12*ln(100/2) = 50 + 46.944 = 96.944 ns.
+    bias = hand_bias()
+    assert lna.slew_time(bias) == pytest.approx(50e-9, rel=1e-9)
+    assert lna.two_section_tau(bias) == pytest.approx(12e-9, rel=1e-9)
+    assert lna.slew_error(bias) == pytest.approx(0.100, rel=1e-9)
+    assert lna.vb1_settling(bias)["t_vb1"] == pytest.approx(96.944e-9, rel=1e-4)
     # with the switch ideal, one RC: tau = 5 pF / 0.5 mS = 10 ns
-    assert lna.bias_settling(dict(hand_bias(), r_fc=0.0))["tau"] == pytest.approx(10e-9, rel=1e-9)
+    assert lna.two_section_tau(dict(bias, r_fc=0.0)) == pytest.approx(10e-9, rel=1e-9)
+    # an error inside the band leaves the slew alone
+    assert lna.vb1_settling(dict(bias, i_levels=[0.0, 0.0, 0.0]))["t_vb1"] == pytest.approx(50e-9, rel=1e-9)
+
+
+def test_vcas_and_vb3_by_hand():
+    # LSB settled at 60 uA: 10% (6 uA) at 0.5*6/50 = 0.06 V of VCAS, 90% (54 uA) at 0.5 + 0.5*4/10 =
+    # 0.70 V. 8 pF at 100 uA: 0.06 V in 4.8 ns; 0.5 V in 40 ns, then 0.2 V at 75 uA in 21.333 ns.
+    # Window 61.333 - 4.8 = 56.533 ns against one LSB into VB3, 1.5 pF * 0.45 V / 60 uA = 11.25 ns.
+    aux = hand_aux()
+    low, high = lna.lsb_turn_on(aux)
+    assert (low, high) == (pytest.approx(0.06), pytest.approx(0.70))
+    args = (aux["vcas_levels"], aux["vcas_capacitance"], aux["vcas_current"])
+    assert lna.charge_time(*args, 0.06) == pytest.approx(4.8e-9, rel=1e-9)
+    assert lna.charge_time(*args, 0.70) == pytest.approx(61.333e-9, rel=1e-4)
+    assert lna.vb3_rise_time(aux) == pytest.approx(56.533e-9, rel=1e-4)
+    assert lna.vb3_rise_time(dict(aux, c_vb3=10e-12)) == pytest.approx(75e-9, rel=1e-9)
+
+
+def test_kick_recovery_by_hand():
+    # r_fc of 1 ohm ties g1 to VB1: one RC of 5 pF and 0.5 mS, tau 10 ns. C_AUX 0.5 pF and a 0.2 V
+    # step over 1 ns drive 100 uA for 1 ns: 0.2 V * (1 - exp(-0.1)) = 19.033 mV, then down to 2 mV
+    # 10 ns * ln(9.5163) = 22.530 ns later, 23.530 ns from the start of the rise.
+    bias = dict(hand_bias(), r_fc=1.0)
+    assert lna.kick_recovery(bias, 0.5e-12, 0.2, 1e-9) == pytest.approx(23.53e-9, abs=0.15e-9)
+    # half the step stays inside the band from 9.5 mV at most: ln(4.758)*10 + 1 = 16.60 ns
+    assert lna.kick_recovery(bias, 0.5e-12, 0.1, 1e-9) == pytest.approx(16.60e-9, abs=0.15e-9)
+    assert lna.kick_recovery(bias, 0.5e-12, 0.01, 1e-9) == 0.0
+
+
+def test_bias_settling_by_hand():
+    # Aux path: slew 50 ns, VCAS to the window 4.8 ns, VB3's rise 56.533 ns. C_AUX 0.1 pF * 0.45 V
+    # over 56.533 ns is 0.80 uA, at most 0.80 uA / 0.5 mS = 1.6 mV on VB1: no recovery, so
+    # t_aux = 111.333 ns, later than the VB1 path's 96.944 ns.
+    settle = lna.bias_settling(hand_bias(), hand_aux(), 0.1e-12)
+    assert settle["t_recovery"] == 0.0
+    assert settle["t_aux"] == pytest.approx(111.333e-9, rel=1e-4)
+    assert settle["t_settle"] == pytest.approx(111.333e-9, rel=1e-4)
+    # VCAS on 1 pF: window 7.067 ns, so one LSB's 11.25 ns sets the rise; 50 + 0.6 + 11.25 = 61.85 ns,
+    # and the VB1 path's 96.944 ns is the later
+    fast = dict(hand_aux(), vcas_capacitance=[1e-12] * 3)
+    settle = lna.bias_settling(hand_bias(), fast, 1e-18)
+    assert settle["t_aux"] == pytest.approx(61.85e-9, rel=1e-4)
+    assert settle["t_settle"] == pytest.approx(96.944e-9, rel=1e-4)
+
+
+def test_parameter_file_refuses_bad_settling_curves(tmp_path):
+    path = tmp_path / "parameters.json"
+    p = single_branch()
+    p["aux"]["lsb_current"] = p["aux"]["lsb_current"][:2]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="differ in length"):
+        parameters.load(str(path))
+    p = single_branch()
+    p["bias"]["v_levels"] = [0.0, 0.3, 0.2]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="v_levels does not rise"):
+        parameters.load(str(path))
+    p = single_branch()
+    del p["aux"]
+    path.write_text(json.dumps(p))
+    with pytest.raises(parameters.ParameterError, match="missing aux"):
+        parameters.load(str(path))
 
 
 def test_netlist_reader_on_a_small_core():
