@@ -1,7 +1,8 @@
 """The auxiliary-branch LNA in closed form: the input impedance with the aux branch as a shunt on the
-gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm, the noise figure,
-and IIP3 by derivative superposition. The functions of one gain code take the angular frequency w,
-the circuit values c and the device values d of that code (as model/parameters.py lists them)."""
+gate, the C_AUX condition, the summed transconductance and the gain into 50 ohm with the band-tuning
+tank at D, the noise figure, IIP3 by derivative superposition, and the bias settling after wake-up.
+The functions of one gain code take the angular frequency w, the circuit values c at one TUNE code
+(tuned() adds the tank's) and the device values d of that code (as model/parameters.py lists them)."""
 import math
 
 import numpy as np
@@ -24,6 +25,21 @@ def capacitor(w, farad):
 
 def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
+
+
+def tank_admittance(w, farad, q, f_tank):
+    """lna_tank at D as a series R-C that has capacitance `farad` and quality factor q at f_tank in its
+    parallel form (Y = w*C/Q + j*w*C there): Y = j*w*C*(1 + 1/Q^2)/(1 + j*w/(w_t*Q)). The loss is the
+    on switches' channel in series with their units, so it grows with frequency."""
+    w_t = 2 * math.pi * f_tank
+    return 1j * w * farad * (1 + 1 / q ** 2) / (1 + 1j * w / (w_t * q))
+
+
+def tuned(parameters, tune=None):
+    """The circuit values with the tank's at one TUNE code (default: the locked code)."""
+    tank = parameters["tank"]
+    t = tank["locked"] if tune is None else tune
+    return dict(parameters["circuit"], c_tank=tank["c"][t], q_tank=tank["q"][t], f_tank=tank["f_hz"])
 
 
 def source_impedance(w, c, f0):
@@ -87,9 +103,10 @@ def cascode_output(w, lower, cascode, c_node):
 
 
 def drain_admittance(w, c, d, f0):
-    """Everything at D: Ld, both cascodes, the clamp, wiring, and lna_out with its load."""
+    """Everything at D: Ld, the tank, both cascodes, the clamp, wiring, and lna_out with its load."""
     z_out, _ = output_network(w, c)
     return (1 / coil(w, c["ld"], c["q_ld"], f0) + 1j * w * c["c_d"] + 1 / z_out
+            + tank_admittance(w, c["c_tank"], c["q_tank"], c["f_tank"])
             + d["clamp"]["gdd"] + 1j * w * d["clamp"]["cdd"]
             + cascode_output(w, d["m1"], d["m2"], c["c_d1"]) + cascode_output(w, d["m3"], d["m4"], c["c_d3"]))
 
@@ -189,8 +206,8 @@ def noise_figure(w, c, d, f0, temp_c):
     """F = 1 + (output noise of each source)/(output noise of the 50 ohm source at 290 K).
     Sources: the losses of Lg and Ls and M1's gate resistance in series with the input, RB's current
     at g1, M1's drain noise (half of it reaches D when the input is matched), M3's drain noise (not
-    degenerated: all of it reaches D) and Ld's loss. Left out: the cascodes, the noise of M1 coupled
-    back to g3, the resistors of lna_out."""
+    degenerated: all of it reaches D) and the losses of Ld and the tank. Left out: the cascodes, the
+    noise of M1 coupled back to g3, the resistors of lna_out."""
     temp = temp_c + 273.15
     m1, m3 = d["m1"], d["m3"]
     state = solve(w, c, d, f0)
@@ -218,6 +235,7 @@ def noise_figure(w, c, d, f0, temp_c):
     noise += 4 * K_BOLTZMANN * temp * m3["gamma"] * m3["gm"] * abs(alpha3) ** 2
 
     noise += 4 * K_BOLTZMANN * temp * (1 / coil(w, c["ld"], c["q_ld"], f0)).real
+    noise += 4 * K_BOLTZMANN * temp * tank_admittance(w, c["c_tank"], c["q_tank"], c["f_tank"]).real
     return 10 * math.log10(1 + noise / source)
 
 
@@ -242,8 +260,8 @@ def db(x):
 
 
 def figures(parameters):
-    """Per code at f0: S11 and S21 (dB), NF (dB), IIP3 (dBm)."""
-    c, f0 = parameters["circuit"], parameters["f0_hz"]
+    """Per code at f0 with the locked TUNE code: S11 and S21 (dB), NF (dB), IIP3 (dBm)."""
+    c, f0 = tuned(parameters), parameters["f0_hz"]
     w = 2 * math.pi * f0
     rows = []
     for d in parameters["codes"]:
@@ -251,3 +269,142 @@ def figures(parameters):
                      "nf_db": noise_figure(w, c, d, f0, parameters["temp_c"]),
                      "iip3_dbm": iip3_dbm(w, c, d, f0)})
     return rows
+
+
+def gain_sweep_db(parameters, frequencies, code=7, tune=None):
+    """S21 in dB at each frequency (Hz) on one gain code and TUNE code. The device values stay those
+    read at f0, and the coils keep the R of their Q at f0."""
+    c, f0, d = tuned(parameters, tune), parameters["f0_hz"], parameters["codes"][code]
+    return [float(db(s21(2 * math.pi * f, c, d, f0))) for f in frequencies]
+
+
+# Bias settling after PD's release, FC closed
+
+SETTLE_BAND = 2e-3
+
+
+def slew_time(bias):
+    """IREF charging VB1 and g1, tied by the closed FC switch, from 0 V: C*Vb1/IREF, with C the
+    capacitance that holds their charge at Vb1 (M1's gate capacitance grows as it turns on)."""
+    return bias["c_charge"] * bias["vb1"] / bias["iref"]
+
+
+def two_section_tau(bias):
+    """The slower time constant of VB1 (c_vb1, held by the diodes' conductance g_vb1) and g1 (c_g1,
+    behind r_fc, RB with the FC switch across it): the larger root of tau^2 - b*tau + a = 0 with
+    b = (c_vb1 + c_g1)/g_vb1 + r_fc*c_g1 and a = r_fc*c_vb1*c_g1/g_vb1."""
+    b = (bias["c_vb1"] + bias["c_g1"]) / bias["g_vb1"] + bias["r_fc"] * bias["c_g1"]
+    a = bias["r_fc"] * bias["c_vb1"] * bias["c_g1"] / bias["g_vb1"]
+    return (b + math.sqrt(b * b - 4 * a)) / 2
+
+
+def slew_error(bias):
+    """The error VB1 still has when the slew time is over. The pin's node charges as
+    C(V)*dV/dt = IREF - I(V), with C(V) and the diode current I(V) read at the forced pin, so
+    t(V) = integral of C/(IREF - I) from 0; the diode takes a growing share of IREF near Vb1, and VB1
+    stands short of it at t = C*Vb1/IREF by the error returned."""
+    levels, capacitance, current = bias["v_levels"], bias["c_levels"], bias["i_levels"]
+    t_slew = slew_time(bias)
+    t = 0.0
+    for j in range(len(levels) - 1):
+        dv = levels[j + 1] - levels[j]
+        drive = bias["iref"] - (current[j] + current[j + 1]) / 2
+        if drive <= 0:
+            break
+        step = (capacitance[j] + capacitance[j + 1]) / 2 * dv / drive
+        if t + step >= t_slew:
+            return bias["vb1"] - (levels[j] + dv * (t_slew - t) / step)
+        t += step
+    return bias["vb1"] - levels[j]
+
+
+def vb1_settling(bias):
+    """The VB1 path: the slew, then the slower time constant of VB1 and g1 for as many of them as
+    take the error left by the slew down to SETTLE_BAND: t = C*Vb1/IREF + tau*ln(V_error/2 mV)."""
+    error = slew_error(bias)
+    tail = two_section_tau(bias) * math.log(error / SETTLE_BAND) if error > SETTLE_BAND else 0.0
+    return {"slew": slew_time(bias), "tau": two_section_tau(bias), "v_error": error,
+            "t_vb1": slew_time(bias) + tail}
+
+
+def charge_time(levels, capacitance, current, upto):
+    """Time for `current` (A, per level) to charge `capacitance` (F, per level) from levels[0] to
+    upto: the sum of C*dV/I over the levels."""
+    t = 0.0
+    for j in range(len(levels) - 1):
+        if levels[j] >= upto:
+            break
+        top = min(levels[j + 1], upto)
+        t += (capacitance[j] + capacitance[j + 1]) / (current[j] + current[j + 1]) * (top - levels[j])
+    return t
+
+
+def crossing(levels, values, target):
+    """The level at which values (rising with the levels) first reach target, interpolated."""
+    for j in range(len(levels) - 1):
+        if values[j + 1] >= target:
+            share = (target - values[j]) / (values[j + 1] - values[j])
+            return levels[j] + share * (levels[j + 1] - levels[j])
+    return levels[-1]
+
+
+def lsb_turn_on(aux):
+    """VCAS at which the LSB's current reaches 10% and 90% of its settled value: the DAC's reference
+    leg is cascoded at VCAS, so VB3 waits for VCAS, and then rises as VCAS passes this window."""
+    settled = aux["lsb_current"][-1]
+    return (crossing(aux["vcas_levels"], aux["lsb_current"], 0.1 * settled),
+            crossing(aux["vcas_levels"], aux["lsb_current"], 0.9 * settled))
+
+
+def vb3_rise_time(aux):
+    """VB3's rise: the longer of VCAS's passage through the LSB's turn-on window (the replica's
+    current into the bypass) and one LSB charging VB3's node from 0: C_vb3*Vb3/I_lsb."""
+    low, high = lsb_turn_on(aux)
+    args = (aux["vcas_levels"], aux["vcas_capacitance"], aux["vcas_current"])
+    window = charge_time(*args, high) - charge_time(*args, low)
+    return max(window, aux["c_vb3"] * aux["vb3"] / aux["i_lsb"])
+
+
+def kick_recovery(bias, c_aux, step, rise, dt=1e-10):
+    """g1's recovery from VB3's step: VB3 rising by `step` over `rise` drives C_AUX*step/rise into
+    g1, which reaches VB1 through r_fc. The two sections of two_section_tau, integrated exactly over
+    steps of dt from rest; returns the time from the start of the rise at which VB1 is last more than
+    SETTLE_BAND from its final value (0 if never)."""
+    a = np.array([[-(bias["g_vb1"] + 1 / bias["r_fc"]) / bias["c_vb1"], 1 / (bias["r_fc"] * bias["c_vb1"])],
+                  [1 / (bias["r_fc"] * bias["c_g1"]), -1 / (bias["r_fc"] * bias["c_g1"])]])
+    drive = np.array([0.0, c_aux * step / rise / bias["c_g1"]])
+    roots, vectors = np.linalg.eig(a)
+    phi = (vectors @ np.diag(np.exp(roots * dt)) @ np.linalg.inv(vectors)).real
+    gamma = np.linalg.solve(a, (phi - np.eye(2)) @ drive)
+    state = np.zeros(2)
+    last = 0.0
+    driven = round(rise / dt)
+    for n in range(driven + round(20 * two_section_tau(bias) / dt)):
+        state = phi @ state + (gamma if n < driven else 0.0)
+        if abs(state[0]) > SETTLE_BAND:
+            last = (n + 1) * dt
+    return last
+
+
+def aux_settling(bias, aux, c_aux):
+    """The aux path: VCAS's feed (the replica, a copy of Mb1) starts once the slew has brought VB1
+    up; the replica's current charges the VCAS bypass to the start of the LSB's turn-on window; VB3
+    then rises over vb3_rise_time, and its step reaches VB1 through C_AUX. t_aux is the later of the
+    end of VB3's rise and VB1's recovery."""
+    low, _ = lsb_turn_on(aux)
+    t_vcas = charge_time(aux["vcas_levels"], aux["vcas_capacitance"], aux["vcas_current"], low)
+    rise = vb3_rise_time(aux)
+    start = slew_time(bias) + t_vcas
+    recovery = kick_recovery(bias, c_aux, aux["vb3"], rise)
+    return {"t_vcas": t_vcas, "t_vb3": rise, "t_recovery": recovery, "t_aux": start + max(rise, recovery)}
+
+
+def bias_settling(bias, aux, c_aux):
+    """t_settle, the later of the VB1 path and the aux path.
+
+    The transient of the macro waking at code 1 (blocks.settle_run, VB1 and VB3 within 2 mV) checks
+    it. Tolerance: 15% of the transient's time at every corner, about one clock period at the slowest
+    corner, so that N_FC from either differs by at most one cycle."""
+    vb1 = vb1_settling(bias)
+    tail = aux_settling(bias, aux, c_aux)
+    return dict(vb1, **tail, t_settle=max(vb1["t_vb1"], tail["t_aux"]))
