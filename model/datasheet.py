@@ -143,9 +143,9 @@ def corner_table(run):
             ("NF at code 7, guaranteed (dB)", "noise",
              lambda f, d: max(one(f, "nf_c7_db", d), one(figures(schematic_noise(corner_of(d))), "nf_c7_db", d)),
              "{:.2f}", "<= 4.5"),
-            ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: nth(f, "settle_us", d, 0),
+            ("wake-up from a long sleep, to within 1 dB (us)", "wake", lambda f, d: one(f, "settle_us", d),
              "{:.2f}", "<= 1"),
-            ("wake-up after a 12 ns PD pulse (us)", "wake", lambda f, d: nth(f, "settle_us", d, 1), "{:.2f}",
+            ("wake-up after a 12 ns PD pulse (us)", "wake_pulse", lambda f, d: one(f, "settle_us", d), "{:.2f}",
              "<= 1"),
             ("wake-up at code 1 (us)", "wake_code1", lambda f, d: max(every(f, "settle_us", d)), "{:.2f}",
              "<= 1"),
@@ -159,17 +159,25 @@ def corner_table(run):
             ("least mu, 0.1-10 GHz", "stab", lambda f, d: min(every(f, "mu_min", d)), "{:.3f}", ">= 1"),
             ("model S21 error, worst code (dB)", "model", lambda f, d: max(every(f, "gain_err_db", d)), "{:.2f}",
              "<= 1 at tt"),
-            ("N_FC margin (ns)", "model", lambda f, d: one(f, "nfc_margin_ns", d), "{:.1f}", ">= 0")]
-    for bench, code in (("strong", 7), ("strong_code0", 0)):
-        spec += [(f"-10 dBm burst, code {code}: peak Vds of M1-M4, FC and clamp (V)", bench,
+            ("N_FC margin (ns)", "model", lambda f, d: one(f, "nfc_margin_ns", d), "{:.1f}", ">= 0"),
+            ("band tuning: span of the gain peak, TUNE 0 to 7 (% of 2.44 GHz)", "tune",
+             lambda f, d: one(f, "span_pct", d), "{:.1f}", ">= 10"),
+            ("band tuning: largest step (% of 2.44 GHz)", "tune", lambda f, d: max(every(f, "peak_step_pct", d)),
+             "{:.2f}", "<= 2.5"),
+            ("band tuning: nearest TUNE code's offset from 2.44 GHz (%)", "tune",
+             lambda f, d: one(f, "centre_pct", d), "{:.2f}", "<= 1.5")]
+    for bench, label in (("strong", "code 7"), ("strong_code0", "code 0"), ("strong_tune0", "code 7, TUNE 0")):
+        spec += [(f"-10 dBm burst, {label}: peak Vds of M1-M4, FC, clamp and tank (V)", bench,
                   lambda f, d: one(f, "vds_v", d), "{:.2f}", "<= 1.6"),
-                 (f"-10 dBm burst, code {code}: peak Vgs (V)", bench, lambda f, d: one(f, "vgs_v", d), "{:.2f}",
+                 (f"-10 dBm burst, {label}: peak Vgs (V)", bench, lambda f, d: one(f, "vgs_v", d), "{:.2f}",
                   "<= 1.6"),
-                 (f"-10 dBm burst, code {code}: peak Vgd (V)", bench, lambda f, d: one(f, "vgd_v", d), "{:.2f}",
+                 (f"-10 dBm burst, {label}: peak Vgd (V)", bench, lambda f, d: one(f, "vgd_v", d), "{:.2f}",
                   "<= 1.6"),
-                 (f"-10 dBm burst, code {code}: peak drain-bulk (V)", bench, lambda f, d: one(f, "vdb_v", d),
+                 (f"-10 dBm burst, {label}: lowest tank switch node (V)", bench, lambda f, d: one(f, "node_min_v", d),
+                  "{:.2f}", ">= -0.3"),
+                 (f"-10 dBm burst, {label}: peak drain-bulk (V)", bench, lambda f, d: one(f, "vdb_v", d),
                   "{:.2f}", "card 1.6, see text"),
-                 (f"-10 dBm burst, code {code}: recovery to 1 dB (ns)", bench,
+                 (f"-10 dBm burst, {label}: recovery to 1 dB (ns)", bench,
                   lambda f, d: one(f, "recovery_us", d) * 1e3, "{:.1f}", "<= 1000")]
     for label, bench, pick, form, limit in spec:
         row = [label, limit]
@@ -305,22 +313,25 @@ def plot_nf_iip3(plot):
 
 
 def plot_wake(run):
-    data = measure.read_table(f"{run}/wake/tt/wake.txt", ["time", "pd", "src", "out"])
-    t = data["time"]
-    step = 1 / (measure.F0 * 32)
-    tu = np.arange(t[0], t[-1], step)
-    tc, envelope = measure.envelope(tu, np.interp(tu, t, data["out"]))
-    final = envelope[tc > tc[-1] - 100e-9].mean()
-    fig, ax = plt.subplots(figsize=(6, 2.8))
-    ax.plot(tc * 1e6, 20 * np.log10(np.maximum(envelope, 1e-9) / final), label="RFOUT tone")
-    ax.plot(t * 1e6, 10 * data["pd"] / data["pd"].max() - 30, label="PD (scaled)")
-    ax.axhspan(-1, 1, color="0.9")
-    ax.set_ylim(-40, 5)
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("tone against final (dB)")
-    ax.set_title("wake-ups at code 7 (long sleep, then a 12 ns PD pulse), tt, extracted core", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, linewidth=0.3)
+    """The output tone after a long sleep (wake) and after a 12 ns PD pulse (wake_pulse), tt."""
+    fig, axes = plt.subplots(1, 2, figsize=(7.2, 2.8), sharey=True)
+    for ax, bench, title in zip(axes, ("wake", "wake_pulse"), ("after a long sleep", "after a 12 ns PD pulse")):
+        data = measure.read_table(f"{run}/{bench}/tt/wake.txt", ["time", "pd", "src", "out"])
+        t = data["time"]
+        step = 1 / (measure.F0 * 32)
+        tu = np.arange(t[0], t[-1], step)
+        tc, envelope = measure.envelope(tu, np.interp(tu, t, data["out"]))
+        final = envelope[tc > tc[-1] - 100e-9].mean()
+        ax.plot(tc * 1e6, 20 * np.log10(np.maximum(envelope, 1e-9) / final), label="RFOUT tone")
+        ax.plot(t * 1e6, 10 * data["pd"] / data["pd"].max() - 30, label="PD (scaled)")
+        ax.axhspan(-1, 1, color="0.9")
+        ax.set_ylim(-40, 5)
+        ax.set_xlabel("time (us)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("tone against final (dB)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("wake-ups at code 7, tt, extracted core", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "wake.png"), dpi=90)
     plt.close(fig)
