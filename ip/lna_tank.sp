@@ -2,29 +2,33 @@
 .subckt lna_tank D TUNE2 TUNE1 TUNE0 VDD VSS PD
 
 * --- binary MIM units, top plate on D ---
-* 8 um square, 97 fF at tt: seven equal units (1x, 2x, 4x) so the weights follow the count, not the
-* MIM's perimeter term. With the off capacitance counted the seven LSBs span about 11% of f0.
+* 8.6 um square, 112 fF at tt: seven equal units (1x, 2x, 4x) so the weights follow the count, not
+* the MIM's perimeter term. With the off capacitance counted the seven LSBs span about 12% of f0.
 * Drawn as a 3 x 3 array about the 1x unit, with two dummies shorted to D.
-XC0a D n0 cap_cmim w=8u l=8u
-XC1a D n1 cap_cmim w=8u l=8u
-XC1b D n1 cap_cmim w=8u l=8u
-XC2a D n2 cap_cmim w=8u l=8u
-XC2b D n2 cap_cmim w=8u l=8u
-XC2c D n2 cap_cmim w=8u l=8u
-XC2d D n2 cap_cmim w=8u l=8u
+XC0a D n0 cap_cmim w=8.6u l=8.6u
+XC1a D n1 cap_cmim w=8.6u l=8.6u
+XC1b D n1 cap_cmim w=8.6u l=8.6u
+XC2a D n2 cap_cmim w=8.6u l=8.6u
+XC2b D n2 cap_cmim w=8.6u l=8.6u
+XC2c D n2 cap_cmim w=8.6u l=8.6u
+XC2d D n2 cap_cmim w=8.6u l=8.6u
 
-* --- shunt switches, 44 um of width per unit in 4 um fingers ---
-* Ron about 14 ohm a unit at tt, so Q 47 at 2.44 GHz (31 at ss_hot), against Coff/Con of 0.19 to
-* 0.28 by bit; wider raises the off capacitance, narrower lowers Q. Ms2 is drawn as two halves
-* of 22 fingers, one under each outer lane of the array.
-XMs0 n0 s0 VSS VSS sg13_lv_nmos w=44u l=0.13u ng=11
-XMs1 n1 s1 VSS VSS sg13_lv_nmos w=88u l=0.13u ng=22
-XMs2 n2 s2 VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
-* Gate resistors, 50 kohm: an off switch's gate then rides on Cgd and Cgs instead of a driver's
-* few hundred ohms, which in series with Cgd made a loss near R = X and cut the off-state Q to 14.
+* --- shunt switches, 52 um of width per unit in 4 um fingers ---
+* Ron about 12 ohm a unit at tt, so Q 48 at 2.44 GHz (31 at ss_hot), against Coff/Con of 0.26 to
+* 0.31 by bit on the drawn tank; wider raises the off capacitance, narrower lowers Q. Ms2 is drawn
+* as two halves of 26 fingers, one under each outer lane of the array.
+XMs0 n0 s0 VSS VSS sg13_lv_nmos w=52u l=0.13u ng=13
+XMs1 n1 s1 VSS VSS sg13_lv_nmos w=104u l=0.13u ng=26
+XMs2 n2 s2 VSS VSS sg13_lv_nmos w=208u l=0.13u ng=52
+* Gate resistors, 50 kohm: they keep the drivers' few hundred ohms out of the RF path, where in
+* series with Cgd they made a loss near R = X and cut the off-state Q to 14.
 XRg0 s0 b0 VSS rppd w=0.5u l=12u b=7
 XRg1 s1 b1 VSS rppd w=0.5u l=12u b=7
 XRg2 s2 b2 VSS rppd w=0.5u l=12u b=7
+* Gate caps, top plates on VSS: they hold the off gates at RF ground against Cgd in a strong burst.
+XCg0 VSS s0 cap_cmim w=7u l=7u
+XCg1 VSS s1 cap_cmim w=10u l=10u
+XCg2 VSS s2 cap_cmim w=14u l=14u
 
 * --- off-node bias ---
 * An off node carries about 0.77 of D's swing, so it sits near mid-rail: held at VSS it forwards

@@ -12,9 +12,9 @@ CELL = "lna_tank"
 GDS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "lna_tank.gds")
 
 # Devices, as in ip/lna_tank.sp
-UNIT_SIDE = 8.0
+UNIT_SIDE = 8.6
 FINGER_WIDTH = 4.0
-SWITCH_FINGERS = {"Ms2a": 22, "Ms1": 22, "Ms0": 11, "Ms2b": 22}
+SWITCH_FINGERS = {"Ms2a": 26, "Ms1": 26, "Ms0": 13, "Ms2b": 26}
 GATE_RESISTOR_LENGTH = 12.0
 DIVIDER_LENGTH = 24.5
 FEED_LENGTH = 49.0
@@ -26,15 +26,15 @@ ARRAY = ["212", "D0D", "212"]
 PLATE_MARGIN = 0.6
 PLATE = UNIT_SIDE + 2 * PLATE_MARGIN
 LANE = 3.0
-ARRAY_X = 0.5
-ROW_PITCH = 10.4
+ARRAY_X = 4.7
+ROW_PITCH = 11.0
 ARRAY_Y = 33.2
 
 # Switch row under the array, one switch under each lane (Ms2 drawn as two halves, under the outer lanes)
 SWITCH_Y = 22.6
-SWITCH_X = {"Ms2a": 1.0, "Ms1": 13.5, "Ms0": 25.8, "Ms2b": 33.0}
+SWITCH_X = {"Ms2a": 1.0, "Ms1": 15.56, "Ms0": 30.12, "Ms2b": 38.05}
 SWITCH_BIT = {"Ms2a": 2, "Ms1": 1, "Ms0": 0, "Ms2b": 2}
-GATE_RISER_X = {"Ms2a": 6.0, "Ms1": 19.0, "Ms0": 29.0, "Ms2b": 42.0}
+GATE_RISER_X = {"Ms2a": 10.0, "Ms1": 23.0, "Ms0": 34.5, "Ms2b": 48.6}
 DRAIN_BUS = (2.4, 3.6)
 SWITCH_TAP_Y = 21.0
 
@@ -46,7 +46,7 @@ CHANNEL = {"VSS": 14.4, "vtop": 15.2, "mid": 16.0, "f0": 16.8, "f1": 17.6, "f2":
            "b2": 20.8}
 
 # Resistors: feeds, divider and gate resistors in columns right of the switches, both ends at the bottom
-RES_X = 47.0
+RES_X = 54.0
 RES_PITCH = 7.0
 RES_Y = 22.4
 UPPER_RES_Y = RES_Y + 27.4
@@ -60,8 +60,18 @@ DIVIDER_PMOS_X = 23.0
 STRIP_END = 25.5
 PD_BUS_Y = PB + 2.0 + 0.38
 
+# Gate caps in a row right of the drivers, bottom plates on the gates: each plate's tab rises on Metal4 to its
+# gate track, and a TopMetal1 strap over the row takes the top plates to the channel's VSS track.
+GATE_CAP_SIDE = {2: 14.0, 1: 10.0, 0: 7.0}
+GATE_CAP_X = {2: 27.6, 1: 44.0, 0: 56.4}
+GATE_CAP_Y = 0.9
+GATE_CAP_RISER_X = {2: 36.0, 1: 49.0, 0: 60.0}
+GATE_CAP_VIA_Y = 19.0
+CAP_STRAP = (16.7, 18.4)
+CAP_STRAP_VSS_X = 28.8
+
 VSS_STRAP = (0.0, 0.8)
-D_BAR = (63.0, 66.0)
+D_BAR = (65.0, 68.0)
 
 
 def lane_x(index):
@@ -140,6 +150,28 @@ def draw_switches(c, tabs, routes):
 
     c.tap("ptap1", 0.0, SWITCH_TAP_Y, right + 0.5)
     return right
+
+
+def draw_gate_caps(c, routes):
+    for bit, side in GATE_CAP_SIDE.items():
+        x, y = GATE_CAP_X[bit], GATE_CAP_Y
+        c.device("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+        rx = GATE_CAP_RISER_X[bit]
+        c.rect("Metal5", rx - 0.5, y + side, rx + 0.5, GATE_CAP_VIA_Y + 0.4)
+        c.via(rx, GATE_CAP_VIA_Y, "Metal4", "Metal5")
+        v_wire(c, "Metal4", rx, GATE_CAP_VIA_Y, GATE_TRACK[bit])
+        c.via(rx, GATE_TRACK[bit], "Metal3", "Metal4")
+        routes.setdefault(f"s{bit}", []).append((rx, GATE_TRACK[bit]))
+        c.rect("TopMetal1", x + 0.22, y + 0.22, x + side - 0.22, CAP_STRAP[1])
+
+    left = GATE_CAP_X[2] + 0.22
+    right = GATE_CAP_X[0] + GATE_CAP_SIDE[0] - 0.22
+    c.rect("TopMetal1", left, CAP_STRAP[0], right, CAP_STRAP[1])
+    strap_middle = sum(CAP_STRAP) / 2
+    c.via(CAP_STRAP_VSS_X, strap_middle, "Metal4", "TopMetal1")
+    v_wire(c, "Metal4", CAP_STRAP_VSS_X, CHANNEL["VSS"], strap_middle)
+    c.via(CAP_STRAP_VSS_X, CHANNEL["VSS"], "Metal3", "Metal4")
+    routes["VSS"].append((CAP_STRAP_VSS_X, CHANNEL["VSS"]))
 
 
 def resistor(c, length, x, y):
@@ -294,6 +326,7 @@ def draw(layout):
     switch_right = draw_switches(c, tabs, routes)
     right = draw_resistors(c, routes)
     draw_drivers(c, routes, ports)
+    draw_gate_caps(c, routes)
 
     # VSS: both tap rows and the channel's VSS track on a strap along the left edge
     v_wire(c, "Metal2", sum(VSS_STRAP) / 2, 0.0, SWITCH_TAP_Y + 1.0, VSS_STRAP[1] - VSS_STRAP[0])

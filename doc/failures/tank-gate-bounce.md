@@ -14,3 +14,8 @@
   hundred ohms out of the RF path. Same bench and corner: lowest node -0.073 V; at the locked TUNE
   code -0.032 V. The tune span at tt went from 12.0% to 11.5%, since Cgd now adds fully to the off
   capacitance.
+- Drawn: the caps went in at 7, 10 and 14 um square (about 75, 150 and 300 fF, ten times the Cgd of
+  the 52, 104 and 208 um switches), with their bottom plates on the gates and the top plates
+  strapped to VSS, since one TopMetal1 strap then serves all three. With the 8.6 um units, core and
+  lna_out extracted and the tank drawn, the lowest switch node at ff_hot was -0.048 V in
+  strong_tune0 and -0.015 V in strong at the locked code; at ff_cold +0.017 V and -0.013 V.

@@ -18,3 +18,21 @@
   at most 2.24%), all on the schematic tank.
 - Left as it is: the fixed feed capacitance makes the weights 70, 82, 70, 95, 70, 82, 70 fF a step
   rather than equal; every step still moves the peak by less than the 2.5% allowed.
+
+## Second cut, with gate caps
+
+- Seen: the gate caps of doc/failures/tank-gate-bounce.md put Cgd fully into every off node. With the
+  drawn 8 um tank the tune span had been 11.19% at tt and 10.61% at ff_hot, and the caps would have
+  left about 10.2% at ff_hot against the 10% wanted.
+- Fix: units of 8.6 um (112 fF at tt) with 52 um of switch each, 13 fingers of 4 um, which keeps
+  the unit's Ron near 12 ohm and its Q near 48 at tt. Ld came down to 2.28 nH so that the locked
+  TUNE 4 peaks at 2.440 GHz at tt.
+- Result, tune bench with core, lna_out and tank all extracted:
+
+| Corner | TUNE 0 (GHz) | TUNE 7 (GHz) | Span | Largest step |
+|---|---|---|---|---|
+| tt | 2.626 | 2.327 | 12.26% | 2.04% |
+| ss_hot | 2.568 | 2.261 | 12.54% | 2.08% |
+| ss_cold | 2.585 | 2.263 | 13.18% | 2.21% |
+| ff_hot | 2.688 | 2.405 | 11.63% | 1.95% |
+| ff_cold | 2.699 | 2.403 | 12.13% | 2.04% |
