@@ -2,8 +2,8 @@
 * Prints at 2.4 GHz: loss_db, the power into D over the power into the load (what the network itself
 * dissipates, whatever the source), and zd_re_ohm and zd_im_ohm, the impedance at D.
 .include ../ip/lna_out.sp
-* tank's Rp: Q*w0*Ld with Ld 2.4 nH, Q 10
-.param rp=370
+* tank's Rp: Q*w0*Ld with Ld 2.28 nH, Q 10
+.param rp=350
 VS src 0 dc 0 ac 1
 RS src dp {rp}
 VD dp d dc 0

@@ -1,7 +1,7 @@
 * lna_tank alone: D held at {vdd} by an ideal source with ac 1, as the drain coil holds it, the TUNE
 * pins at {vdd} levels through 200 ohm and PD low. At 2.44 GHz, for every TUNE code: the capacitance
 * seen at D (c_tK_ff) and its Q (q_tK), the step from each code to the next (cap_step_ff), the Q with
-* every switch on (q_unit_on: seven equal units in parallel, each with its own 44 um of switch) and
+* every switch on (q_unit_on: seven equal units in parallel, each with its own 52 um of switch) and
 * each bit's Coff/Con (coff_con_bK, with Con the kit's unit capacitance times the bit's count). Then
 * PD high at TUNE 0 and 7: the current into VDD (pd_ua, averaged over the second us of 2 us).
 .include ../ip/lna_tank.sp
@@ -21,7 +21,7 @@ RT0 tune0s tune0 200
 XDUT d tune2 tune1 tune0 vdd 0 pd lna_tank
 * one unit alone, for Con
 VU u 0 dc 0 ac 1
-XCU u 0 cap_cmim w=8u l=8u
+XCU u 0 cap_cmim w=8.6u l=8.6u
 .control
 set num_threads=1
 let w0 = 2*pi*2.44e9

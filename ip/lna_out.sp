@@ -1,6 +1,6 @@
 * lna_out: output match of gayal-front, D (the drain tank, with Ld outside) to RFOUT (50 ohm).
 * C1 series and C2 shunt form a capacitive divider that turns 50 ohm up towards the tank's Rp
-* (Q*w0*Ld, about 540 ohm with Ld 3.6 nH Q 10, when the match was tuned; 370 ohm with Ld 2.4 nH now).
+* (Q*w0*Ld, about 540 ohm with Ld 3.6 nH Q 10, when the match was tuned; 350 ohm with Ld 2.28 nH now).
 * Damping: a few ohms in series with C2 and 1 kohm from RFOUT to VSS keep the network from being
 * purely reactive at 0.1 and 10 GHz, where mu <= 1/|S22| would otherwise sit at 1.
 .subckt lna_out D RFOUT VSS
