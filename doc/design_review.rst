@@ -5,8 +5,11 @@ Each row is a fault found by a review, with its failing case, its severity, the 
 for none) and the bench or run that covers it. R1-R9 come from the review of the plan, S1-S3 from
 the review of the first circuit by reading, L1-L5 from the review of the first landed design,
 which re-ran the project's decks from a clean clone, and P1-P5 from the review of the signed-off
-design, which also ran cases beyond the benches (a strong input among them). Benches are those of
-``signoff/gayal_front.toml``, ``signoff/lna_core.toml`` and ``signoff/lna_out.toml``; "every corner" means the five corners of
+design, which also ran cases beyond the benches (a strong input among them), M1, M3 and M4 from the
+review of the design with its strong-input fix (its M2, the drain-bulk peak, goes with the pads and
+ESD), and T3 from the review of the band-tuning plan. Benches are
+those of ``signoff/gayal_front.toml``, ``signoff/lna_core.toml``, ``signoff/lna_out.toml`` and
+``signoff/lna_tank.toml``; "every corner" means the five corners of
 the specification table. Severity is serious where the case fails a binding row, moderate where it
 erodes a margin or a figure the datasheet promises.
 
@@ -180,3 +183,40 @@ erodes a margin or a figure the datasheet promises.
        at tt (sp, extracted), 0.23 mW less.
      - sp bench power per code; rows ``code_settle`` (the 0 to 7 step), ``wake_settle`` and
        ``wake_code1_settle``.
+   * - M1
+     - moderate
+     - The sequencer's count was set from a transient's settling time copied into the model, so the
+       model had no settling equation of its own. A first equation, C*Vb1/IREF + 5 tau, described
+       VB1 alone and missed the transient by 17-31% at tt, ss_cold and ff_cold.
+     - The model computes t_settle as the later of two paths from block runs at the corner: VB1's
+       slew and its tail, counted as tau*ln(error/2 mV) from the error left when the slew ends; and
+       the aux path, VCAS charged by the replica, VB3 lifted by one LSB and g1's recovery from that
+       step through C_AUX. N_FC and nfc_margin come from it; the transient stays as its check, within
+       15% (doc/failures/model-settling.md).
+     - model bench at every corner: rows ``model_settle`` (model against transient) and
+       ``nfc_margin``; model/n_fc.txt from ``make nfc``.
+   * - M3
+     - moderate
+     - dac_unit_half moved the model's S21 per code, but only the transistor row gain_step caught it:
+       no run in CI showed a figure of the model move.
+     - A project row on the model's least gain step, and a second planted fault on the same patch.
+     - row ``model_gain_step`` (at least 0.2 dB, every corner); faults dac_unit_half (spec:gain_step)
+       and dac_unit_half_model (spec:model_gain_step).
+   * - M4
+     - minor
+     - PD and FC driven straight from ideal sources in the strong and code-step benches, and two code
+       pins in the model's settling run.
+     - Every such pin through 200 ohm with real edges, as benches/bench_pins.sp does.
+     - bench_strong.sp, codestep.sp and model/blocks.py's settling run, read.
+   * - T3
+     - serious
+     - An off switch node of the tank carries at least 0.75 of D's swing. Held at VSS it forwards its
+       junction by about 0.7 V in a -10 dBm burst; held at VDD it passes the card's 1.6 V.
+     - Each off node is held near mid-rail through 200 kohm of rppd from a divider that PD opens,
+       each feed passing only while its bit is off. A first cut still walked its nodes down to
+       -0.47 V at ff_hot, TUNE 0: with 50 kohm gate resistors an off gate rode on Cgd and the switch
+       conducted near each peak. A MIM from each gate to VSS holds the gates still
+       (doc/failures/tank-gate-bounce.md).
+     - strong, strong_code0 and strong_tune0 benches at every corner: rows on the lowest switch-node
+       voltage (at least -0.3 V) and on the peak Vds, Vgs and Vgd of the switches, drivers, feeds and
+       divider beside the RF devices.
