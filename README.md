@@ -204,15 +204,16 @@ pending list, `signoff/pending`, which CI prints.
 | tb/ | the sequencer's self-checking bench and its reset test (Icarus), and run_logic.sh, the command bench "logic" |
 | flow/ | the sequencer in the stock OpenROAD flow: config.mk, wake_seq.sdc, run_flow.sh, report.py (the command bench "flow"), write_spice.py (the kit-cell netlist) |
 | model/ | the Python model: lna.py (the equations), blocks.py and extract.py (block simulations and the parameter file), parameters.py, bench.py (the command bench "model"), n_fc.py (N_FC, with its output n_fc.txt), touchstone.py, datasheet.py |
-| benches/ | the ngspice decks (sp, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3, strong and strong_code0, and out_loss for lna_out alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
-| signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), lna_out.toml (the drawn output match), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
+| benches/ | the ngspice decks (sp, tune, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3, strong, strong_code0 and strong_tune0, out_loss for lna_out alone and tank for lna_tank alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
+| signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), lna_out.toml (the drawn output match), lna_tank.toml (the drawn band-tuning tank), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
 | tests/ | pytest: test_model.py, test_measure.py, test_rule_check.py, test_absmax.py, test_wake_seq_cosim.py; cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
 | doc/ | datasheet.rst (with its generated tables and plots in datasheet/), design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout pictures |
 
-Four planted faults are built, each a slip a designer could make: Ls typed a decade too large in the
+Five planted faults are built (six entries, since one is caught twice), each a slip a designer could make: Ls typed a decade too large in the
 macro top (caught by the S11 row), the bit-1 DAC unit sized as the bit-0 unit in schematic and layout
-alike (caught by the gain-step row; the model's gain per code with and without it is in the patch's
-note), a drain line of the DAC array drawn one unit short (caught by LVS), and an off-by-one in the
+alike (caught twice, by the transistors' gain-step row and by the model's least gain step), a drain
+line of the DAC array drawn one unit short (caught by LVS), the D clamp's gates tied to VDD in
+schematic and layout alike (caught by the strong-input Vds row at TUNE 0), and an off-by-one in the
 sequencer's count (caught by the logic bench).
 
 ## Interface
@@ -228,6 +229,9 @@ doc/datasheet.rst has the pin table and the timing.
 
 ## Open items
 
-`signoff/pending` is empty: every configuration in signoff/ ends SIGNOFF PASS. The whole run above took 42 minutes on 8 cores against an aim of 30: the wake-up, code-step and strong-input transients of the extracted core take most of it. Since then each wake-up is a deck of its own with a shorter window, and every simulation bench of signoff/gayal_front.toml ran at tt in at most 386 CPU seconds, the longest being iip3 (doc/failures/wake-run-time.md); a whole run has not been repeated on this tree. The
-coils are lumped L-R models with the specified Q at 2.4 GHz only (what that leaves out is written in
-ip/coils.sp).
+`signoff/pending` holds one part not built yet, the bias-code search driven by measured gain
+(`gain_search`). Every configuration in signoff/ otherwise ends SIGNOFF PASS in the run of the
+Results section. Each wake-up is a deck of its own, with the tone and the saved record only from 20 ns
+before its release, so every simulation bench runs in at most about 390 CPU seconds at tt, a third of
+signoff's 30-minute time-out (doc/failures/wake-run-time.md). The coils are lumped L-R models with
+the specified Q at 2.4 GHz only (what that leaves out is written in ip/coils.sp).
