@@ -7,12 +7,14 @@ supply current, and with it the gain, scales from about 1.8 mW at code 0 to abou
 inductively degenerated cascode sets the match at one fixed bias. An auxiliary grounded-source
 cascode, fed from the same gate through a small coupling capacitor, adds transconductance in steps
 set by a 3-bit current DAC. Between packets the macro sleeps at about a microampere at worst and
-wakes in a quarter of a microsecond, with a small sequencer that fast-charges the bias.
+wakes in a quarter of a microsecond, with a small sequencer that fast-charges the bias. A
+switched-capacitor tank at the drain moves the gain peak in eight steps over about 12% of 2.44 GHz,
+so one TUNE code centres it in the band at any corner.
 
 Every figure in this datasheet comes from one whole `signoff run signoff/gayal_front.toml`, whose
 date and label head the generated tables, and from two make targets run on the same netlists after it
 (`make nf-schematic` and `make absmax`). The core and lna_out are simulated as extracted from their
-layouts (capacitance only), and the coils as lumped L-R models with their Q at 2.4 GHz. Figures
+layouts (capacitance only), lna_tank too, and the coils as lumped L-R models with their Q at 2.4 GHz. Figures
 marked "model" come from the Python model (model/), whose parameters come from block simulations of
 the same extracted core at the same corner.
 
@@ -21,6 +23,9 @@ the same extracted core at the same corner.
 
 .. image:: lna_out_layout.png
    :alt: layout of lna_out, 58 x 36 um
+
+.. image:: lna_tank_layout.png
+   :alt: layout of lna_tank
 
 Pins
 ----
@@ -52,6 +57,10 @@ Pins
    * - G2, G1, G0
      - logic input
      - gain code, G0 the LSB; static CMOS levels
+   * - TUNE2, TUNE1, TUNE0
+     - logic input
+     - band-tuning code, TUNE0 the LSB; higher codes add capacitance at the drain and lower the
+       gain peak; static CMOS levels
    * - CLK
      - logic input
      - 32 MHz; needed only while waking (below)
@@ -60,7 +69,7 @@ Pins
      - low: reset, treated as sleep
 
 Logic inputs are CMOS at the supply's own levels; a 1.2 V driver on a 1.32 V supply leaves the PMOS
-gates 120 mV low and is not supported. The source (Ls, 2.05 nH) and drain (Ld, 4.39 nH) coils are
+gates 120 mV low and is not supported. The source (Ls, 2.05 nH) and drain (Ld, 2.28 nH) coils are
 on-chip, outside the drawn core, and belong to the macro.
 
 Interface timing
@@ -113,14 +122,36 @@ It sums the third-order terms of M1 and M3 at the gate and leaves out the second
 through the source degeneration, so it reads about 1 dB below the two-tone transistor run at code 7.
 Every code stays above the stretch target of -12 dBm in the model (`make iip3` prints the sweep).
 
+Band tuning
+-----------
+
+The tank at the drain adds seven equal MIM units in binary groups (1x, 2x and 4x) through NMOS
+switches, so the TUNE code lowers the drain resonance, and with it the gain peak, in eight steps.
+TUNE 4 puts the peak at 2.44 GHz at tt and is the code at which every other figure of this
+datasheet is taken. Process and temperature move the peak by about 3%, so at the slow corners TUNE 3
+and at the fast corners TUNE 6 comes nearest to 2.44 GHz, and it then gives as much gain there as
+TUNE 4 or more. The table gives the peak at code 7 for every TUNE code and corner, from the tune
+bench (S21 from 2.0 to 2.9 GHz, the peak found by a parabola through the highest three points).
+
+.. include:: datasheet/tuning.rst
+
+.. image:: datasheet/tuning.png
+   :alt: S21 at code 7 against frequency for every TUNE code, tt
+
+An off switch node carries about 0.8 of D's swing. It is held near mid-rail through 200 kohm, so a
+strong burst neither forwards its junction nor takes the switch past 1.6 V, and a MIM at each switch
+gate keeps an off gate still at RF. In sleep the switches are turned off and the tank draws about
+10 nA at ff_hot (signoff/lna_tank.toml).
+
 Strong input
 ------------
 
 A diode-connected clamp from D to VDD keeps the cascodes inside the sg13_lv card's safe area when a
 strong signal reaches the input. The corner table gives, for a -10 dBm burst at 2.45 GHz beside a
--40 dBm wanted tone at 2.40 GHz (the strong benches, codes 7 and 0), the peak Vds, Vgs and Vgd over
-M1 to M4, the fast-charge switch and the clamp (whose Vds and Vgs are both |D - VDD|) against the
-card's 1.6 V, and the time after the burst until the wanted tone is back within 1 dB of its gain
+-40 dBm wanted tone at 2.40 GHz (the strong benches, codes 7 and 0 at TUNE 4 and code 7 at TUNE 0),
+the peak Vds, Vgs and Vgd over M1 to M4, the fast-charge switch, the clamp (whose Vds and Vgs are
+both |D - VDD|) and the tank's switches, drivers and feeds against the card's 1.6 V, the lowest
+voltage of the tank's switch nodes, and the time after the burst until the wanted tone is back within 1 dB of its gain
 before it. The clamp conducts once D rises about
 0.7 V above VDD, so it is off for wanted signals and compresses only strong ones.
 
@@ -145,9 +176,8 @@ Wake-up
    :alt: output tone envelope after the release of PD
 
 The plot shows the output tone at code 7 after a long sleep and again after a 12 ns PD pulse, with
-the sequencer in the loop (tt, extracted). The tone is within 1 dB of its final level 0.25 us after
-the first release and 0.13 us after the pulse. The corner table gives the
-figure for this wake-up, for the wake-up after a 12 ns PD pulse, and for a wake-up at code 1, where
+the sequencer in the loop (tt, extracted, the wake and wake_pulse benches). The corner table gives
+the figure for this wake-up, for the wake-up after a 12 ns PD pulse, and for a wake-up at code 1, where
 the aux bias recharges at one LSB.
 
 Power-down
