@@ -35,23 +35,27 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 # places the core's).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+# The kit's PCell library writes fixed file names into the temporary folder at start-up, so two
+# KLayout runs at once (signoff builds planted faults side by side) must not share it.
+KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r
+KLAYOUT_END := ; rc=$$?; rm -rf $$tmp; exit $$rc
 build/gds/lna_core.gds: layout/lna_core.py layout/lna_rf.py layout/lna_bias.py layout/lna_dac.py layout/shapes.py
 	mkdir -p build/gds
-	klayout -zz -r layout/lna_core.py
+	$(KLAYOUT) layout/lna_core.py $(KLAYOUT_END)
 
 build/gds/lna_out.gds: layout/lna_out.py layout/shapes.py
 	mkdir -p build/gds
-	klayout -zz -r layout/lna_out.py
+	$(KLAYOUT) layout/lna_out.py $(KLAYOUT_END)
 
 build/gds/lna_tank.gds: layout/lna_tank.py layout/lna_dac.py layout/shapes.py
 	mkdir -p build/gds
-	klayout -zz -r layout/lna_tank.py
+	$(KLAYOUT) layout/lna_tank.py $(KLAYOUT_END)
 
 layout: build/gds/lna_core.gds build/gds/lna_out.gds build/gds/lna_tank.gds
 
 # The layout pictures (doc/*_layout.png, generated, committed).
 picture: build/gds/lna_core.gds build/gds/lna_out.gds build/gds/lna_tank.gds
-	klayout -zz -r layout/snapshot.py
+	$(KLAYOUT) layout/snapshot.py $(KLAYOUT_END)
 
 # The sequencer through the stock ORFS flow (flow/run_flow.sh, about a minute on two threads), and its
 # cells as SPICE for the pd deck; ip/wake_seq_cells.sp is a copy of that file, committed and held
