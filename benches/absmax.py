@@ -14,7 +14,8 @@ import sys
 
 import measure
 
-BENCHES = {"strong": 7, "strong_code0": 0}
+# each strong-input bench with the setting it runs at
+BENCHES = {"strong": "code 7", "strong_code0": "code 0", "strong_tune0": "code 7 at TUNE 0"}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 BURST_DBM = (-10, -7, -4, -1, 2)
 # sg13_lv cards (RF card included): VDS_MAX, VGS_MAX and VGD_MAX
@@ -38,7 +39,7 @@ def peaks(folder):
 
 
 def worst_case(run):
-    """(bench, corner) of the least margin to a limit over both codes and every corner of RUN."""
+    """(bench, corner) of the least margin to a limit over every strong-input bench and corner of RUN."""
     cases = []
     for bench in BENCHES:
         for corner in CORNERS:
@@ -80,7 +81,7 @@ def main(run, out):
     os.makedirs(out, exist_ok=True)
     bench, corner, margin = worst_case(run)
     rows = sweep(bench, corner, out)
-    lines = [f"# worst case of {run}: code {BENCHES[bench]} at {corner}, {margin:.3f} V to the nearest limit",
+    lines = [f"# worst case of {run}: {BENCHES[bench]} at {corner}, {margin:.3f} V to the nearest limit",
              "# pin_dbm vds_v vgs_v vgd_v vdb_v"]
     for level, p in rows:
         if p is None:
@@ -90,7 +91,7 @@ def main(run, out):
     largest = largest_safe(rows)
     if largest is None:
         raise SweepError(f"no level of {BURST_DBM} keeps every device inside its limits")
-    lines.append(f"absmax_dbm = {largest} code {BENCHES[bench]} {corner}")
+    lines.append(f"absmax_dbm = {largest} {bench} {corner}")
     with open(os.path.join(out, "absmax.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The table of `make sim`: gayal-front at typical, per gain code, from the runs that
-`signoff sim ... --corner tt --out SIM_DIR/BENCH` left (the drawn core and lna_out extracted).
+`signoff sim ... --corner tt --out SIM_DIR/BENCH` left (the drawn core, lna_out and lna_tank extracted).
 
     python3 benches/sim_table.py [SIM_DIR]      (default build/sim, as `make sim` writes it)
 
@@ -51,7 +51,7 @@ def main(build="build/sim"):
     except measure.MeasureError as e:
         print(f"sim_table: {e}", file=sys.stderr)
         return 1
-    print("gayal-front at tt (1.2 V, 27 C), the core and lna_out extracted; runs of `make sim`")
+    print("gayal-front at tt (1.2 V, 27 C), the core, lna_out and lna_tank extracted; runs of `make sim`")
     print(f"{'code':>4} {'S11 dB':>8} {'S21 dB':>8} {'NF dB':>7} {'P mW':>7}")
     for k in range(measure.N_CODES):
         print(f"{k:>4} {sp['s11_db'][k]:8.2f} {sp['s21_db'][k]:8.2f} {nf[k]:7.2f} {sp['p_mw'][k]:7.2f}")

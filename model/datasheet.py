@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import absmax  # noqa: E402
 import measure  # noqa: E402
 
 from model import lna, parameters  # noqa: E402
@@ -212,7 +213,9 @@ def absmax_table():
     rows, largest = [], None
     for fields in lines:
         if fields[0] == "absmax_dbm":
-            largest = (float(fields[2]), fields[4], fields[5])
+            if len(fields) != 5 or fields[3] not in absmax.BENCHES:
+                raise DatasheetError(f"{ABSMAX}: cannot read '{' '.join(fields)}'")
+            largest = (float(fields[2]), absmax.BENCHES[fields[3]], fields[4])
         elif fields[1:] == ["run", "failed"]:
             rows.append([fields[0], "run failed", "", "", ""])
         elif len(fields) == 5:
@@ -221,7 +224,7 @@ def absmax_table():
             raise DatasheetError(f"{ABSMAX}: cannot read '{' '.join(fields)}'")
     if largest is None or not rows:
         raise DatasheetError(f"{ABSMAX}: no absmax_dbm line or no level")
-    title = (f"Strong input at code {largest[1]}, {largest[2]}: largest RF input inside the safe area "
+    title = (f"Strong input at {largest[1]}, {largest[2]}: largest RF input inside the safe area "
              f"{largest[0]:g} dBm")
     return list_table(title, ["burst at RFIN (dBm)", "peak Vds (V)", "peak Vgs (V)", "peak Vgd (V)",
                               "peak drain-bulk (V)"], rows), largest

@@ -298,3 +298,18 @@ def test_datasheet_stops_on_a_missing_run_folder(tmp_path):
     from model import datasheet
     with pytest.raises(datasheet.DatasheetError, match=f"{tmp_path}/sp/tt: missing"):
         datasheet.corner_table(str(tmp_path))
+
+
+def test_datasheet_reads_the_absmax_sweep(tmp_path, monkeypatch):
+    """The absolute-maximum table names the bench's setting; a garbled last line is refused."""
+    from model import datasheet
+    path = tmp_path / "absmax.txt"
+    path.write_text("# worst case\n# pin_dbm vds_v vgs_v vgd_v vdb_v\n-10 1.563 1.32 1.32 2.10\n"
+                    "-7 1.70 1.32 1.32 2.30\nabsmax_dbm = -10 strong_tune0 ff_cold\n")
+    monkeypatch.setattr(datasheet, "ABSMAX", str(path))
+    table, largest = datasheet.absmax_table()
+    assert largest == (-10.0, "code 7 at TUNE 0", "ff_cold")
+    assert "Strong input at code 7 at TUNE 0, ff_cold" in table
+    path.write_text("-10 1.563 1.32 1.32 2.10\nabsmax_dbm = -10 code 7 ff_cold\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.absmax_table()
