@@ -162,10 +162,11 @@ breaks down at 11.6 V.
 
 The absolute-maximum table below comes from `make absmax`: the strong bench at the code and corner
 of the whole run that come nearest to a limit, over rising burst levels. The largest RF input at
-which every device stays inside its limits is the absolute maximum RF input of the macro. In the run
-below, ngspice stopped with 'timestep too small' during the burst from -4 dBm up (trap integration
+which every device stays inside its limits is the absolute maximum RF input of the macro. The nearest
+case is now the burst at code 7 with TUNE 0 at ff_cold (1.563 V of Vds at -10 dBm). In the sweep
+below, ngspice stopped with 'timestep too small' during the burst from -7 dBm up (trap integration
 at reltol 1e-3, the strong benches' setting), so those levels are not shown safe and the absolute
-maximum is the last level that ran inside the limits.
+maximum is the last level that ran inside the limits, -10 dBm.
 
 .. include:: datasheet/absmax.rst
 
