@@ -257,5 +257,7 @@ doc/datasheet.rst has the pin table and the timing.
 (`gain_search`). Every configuration in signoff/ otherwise ends SIGNOFF PASS in the run of the
 Results section. Each wake-up is a deck of its own, with the tone and the saved record only from 20 ns
 before its release, so every simulation bench runs in at most about 390 CPU seconds at tt, a third of
-signoff's 30-minute time-out (doc/failures/wake-run-time.md). The coils are lumped L-R models with
+signoff's 30-minute time-out (doc/failures/wake-run-time.md). A whole `.ci/run` still takes longer
+than the 45 minutes aimed at: 56 minutes on 8 cores for commit 4b0efeb (35 minutes of corner runs,
+then 18 minutes of planted faults, whose corner runs signoff takes a few at a time). The coils are lumped L-R models with
 the specified Q at 2.4 GHz only (what that leaves out is written in ip/coils.sp).
