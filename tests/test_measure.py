@@ -601,3 +601,58 @@ def test_strong_bad_records_fail(tmp_path, main):
     assert "after the burst" in failed(main("strong", tmp_path))
     (tmp_path / "strong.txt").write_text("time src\n0 x\n")
     failed(main("strong", tmp_path))
+
+
+# ---------------------------------------------------------------- tune
+def resonance_db(f, f_peak, q=4.0, gain_db=15.0):
+    """A parallel-tank response peaking at f_peak, in dB."""
+    x = q * (f / f_peak - f_peak / f)
+    return gain_db - 10 * np.log10(1 + x * x)
+
+
+def test_peak_frequency_between_points():
+    f = np.linspace(2.0e9, 2.9e9, 181)
+    for f_peak in (2.4417e9, 2.3333e9, 2.6071e9):
+        assert measure.peak_frequency(f, resonance_db(f, f_peak)) == pytest.approx(f_peak, rel=2e-4)
+
+
+def test_peak_at_the_sweep_end_fails():
+    f = np.linspace(2.0e9, 2.9e9, 181)
+    with pytest.raises(measure.MeasureError, match="sweep's end"):
+        measure.peak_frequency(f, resonance_db(f, 3.2e9))
+
+
+def tune_sweeps(peaks):
+    f = np.linspace(2.0e9, 2.9e9, 181)
+    return {t: (f, resonance_db(f, p)) for t, p in enumerate(peaks)}
+
+
+def test_tune_figures_known_answers():
+    peaks = [2.63e9, 2.59e9, 2.54e9, 2.50e9, 2.45e9, 2.41e9, 2.37e9, 2.34e9]
+    d = measure.tune_figures(tune_sweeps(peaks), locked=4)
+    steps = [v for n, v in d if n == "peak_step_pct"]
+    assert steps == pytest.approx([(a - b) / 2.44e9 * 100 for a, b in zip(peaks, peaks[1:])], abs=0.02)
+    d = dict(d)
+    assert d["span_pct"] == pytest.approx(0.29e9 / 2.44e9 * 100, abs=0.02)
+    assert d["centre_tune"] == 4 and d["centre_pct"] == pytest.approx(0.41, abs=0.02)
+    assert d["centre_gain_delta_db"] == 0.0
+
+
+def test_tune_centre_other_than_locked_both_orders():
+    """The centring code is the nearest to 2.44 GHz on either side of the locked one, and its gain
+    difference has the sign of the gains at 2.44 GHz."""
+    low = [2.60e9, 2.56e9, 2.52e9, 2.48e9, 2.445e9, 2.40e9, 2.36e9, 2.32e9]
+    d = dict(measure.tune_figures(tune_sweeps([p - 0.05e9 for p in low]), locked=4))
+    assert d["centre_tune"] == 3 and d["centre_gain_delta_db"] > 0
+    d = dict(measure.tune_figures(tune_sweeps([p + 0.04e9 for p in low]), locked=4))
+    assert d["centre_tune"] == 5 and d["centre_gain_delta_db"] > 0
+
+
+def test_tune_missing_or_garbled_fails(tmp_path, main):
+    with pytest.raises(measure.MeasureError, match="not 0..7"):
+        measure.tune_figures({t: s for t, s in tune_sweeps([2.5e9] * 7).items()}, locked=4)
+    f = np.linspace(2.0e9, 2.9e9, 181)
+    for t in range(8):
+        write(tmp_path / f"tune_t{t}.txt", ["frequency", "s21_db"], [f, resonance_db(f, 2.6e9 - t * 0.04e9)])
+    (tmp_path / "run.log").write_text("no locked code here\n")
+    assert "tune_locked" in failed(main("tune", tmp_path))
