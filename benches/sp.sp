@@ -14,6 +14,7 @@ VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.options keepopinfo klu
 .control
 set num_threads=1
 let s11v = vector(8)*0
@@ -22,7 +23,18 @@ let pv = vector(8)*0
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
-  op
+* One sweep a code, with 2.4 GHz and the upper band edge among its points; keepopinfo keeps the
+* operating point that it solves as the plot opN, which gives the power.
+  sp lin 3 2.3165e9 2.4835e9
+  let n = $k + 1
+  set plotno = $&n
+  let s11 = db(s_1_1[1])
+  let s21 = db(s_2_1[1])
+  let s11_hi = db(s_1_1[2])
+  let s21_hi = db(s_2_1[2])
+  let s11v[$k] = s11
+  let s21v[$k] = s21
+  setplot op$plotno
   let ivdd = i(vddm)*1e3
   let iiref = i(virefm)*1e6
   let pw = v(vdds)*(ivdd + iiref*1e-3)
@@ -30,19 +42,10 @@ foreach k 0 1 2 3 4 5 6 7
   echo i_vdd_c{$k}_ma = $&ivdd
   echo i_iref_c{$k}_ua = $&iiref
   echo p_c{$k}_mw = $&pw
-* the upper band edge first (ngspice 45 gave one point for sp lin 2 over the band); s11_band_db
-* at both edges is judged by the project's row s11_band
-  sp lin 1 2.4835e9 2.4835e9
-  let s11_hi = db(s_1_1)
-  let s21_hi = db(s_2_1)
+  setplot sp$plotno
   echo s11_hi_c{$k}_db = $&s11_hi
   echo gain_hi_c{$k}_db = $&s21_hi
   echo s11_band_db = $&s11_hi
-  sp lin 1 2.4e9 2.4e9
-  let s11 = db(s_1_1)
-  let s21 = db(s_2_1)
-  let s11v[$k] = s11
-  let s21v[$k] = s21
   echo s11_c{$k}_db = $&s11
   echo gain_c{$k}_db = $&s21
   echo s11_band_db = $&s11

@@ -111,6 +111,8 @@ def coil_values():
 
 # S-parameter sweep of the transistors, for the datasheet's curves and the Touchstone files
 SWEEP_START, SWEEP_STOP, SWEEP_POINTS = 2.0e9, 2.8e9, 33
+# the sweep's point at F0, which gives the model's own figures
+SWEEP_F0 = 16
 
 # node voltages read from the macro's operating point, by the nets of the extracted core
 OP_NODES = {"g1": netlist.GATE, "src": netlist.SOURCE, "d1": netlist.MAIN_DRAIN, "d": netlist.DRAIN,
@@ -124,7 +126,8 @@ TUNE_START, TUNE_STOP, TUNE_POINTS = 2.0e9, 2.9e9, 181
 
 def macro_run(header, netlist_path, folder):
     """Operating point and S-parameters at 2.4 GHz of the whole macro on every code: the transistors'
-    own figures, which the model is compared with, and the bias of every RF finger. Also writes
+    own figures, which the model is compared with, and the bias of every RF finger, both from one
+    sweep a code (its point SWEEP_F0 and the operating point that keepopinfo keeps). Also writes
     sweep_cK.txt, the four S-parameters over 2.0-2.8 GHz, and tune_tT.txt, S21 in dB over 2.0-2.9 GHz
     at code 7 on each TUNE code."""
     top, lg = macro_top(netlist_path)
@@ -147,6 +150,7 @@ VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 {lg}
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.options keepopinfo klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -154,25 +158,6 @@ set wr_vecnames
 foreach k 0 1 2 3 4 5 6 7
   alterparam code=$k
   reset
-  op
-{chr(10).join(probes)}
-  let i_main = i(l.xdut.xls.l1)
-  let i_drain = i(l.xdut.xld.l1)
-  let p_mw = v(vdds)*(i(vddm) + i(virefm))*1e3
-  let i_iref = i(virefm)
-  echo MODEL i_iref_c$k $&i_iref
-  echo MODEL i_main_c$k $&i_main
-  echo MODEL i_drain_c$k $&i_drain
-  echo MODEL p_mw_c$k $&p_mw
-  sp lin 1 {F0:g} {F0:g}
-  let s11re = real(s_1_1)
-  let s11im = imag(s_1_1)
-  let s21re = real(s_2_1)
-  let s21im = imag(s_2_1)
-  echo MODEL s11re_c$k $&s11re
-  echo MODEL s11im_c$k $&s11im
-  echo MODEL s21re_c$k $&s21re
-  echo MODEL s21im_c$k $&s21im
   sp lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}
   let s11re = real(s_1_1)
   let s11im = imag(s_1_1)
@@ -183,6 +168,27 @@ foreach k 0 1 2 3 4 5 6 7
   let s22re = real(s_2_2)
   let s22im = imag(s_2_2)
   wrdata sweep_c{{$k}}.txt s11re s11im s21re s21im s12re s12im s22re s22im
+  let x = s11re[{SWEEP_F0}]
+  echo MODEL s11re_c$k $&x
+  let x = s11im[{SWEEP_F0}]
+  echo MODEL s11im_c$k $&x
+  let x = s21re[{SWEEP_F0}]
+  echo MODEL s21re_c$k $&x
+  let x = s21im[{SWEEP_F0}]
+  echo MODEL s21im_c$k $&x
+* the sweep's operating point, kept as the plot opN
+  let n = $k + 1
+  set plotno = $&n
+  setplot op$plotno
+{chr(10).join(probes)}
+  let i_main = i(l.xdut.xls.l1)
+  let i_drain = i(l.xdut.xld.l1)
+  let p_mw = v(vdds)*(i(vddm) + i(virefm))*1e3
+  let i_iref = i(virefm)
+  echo MODEL i_iref_c$k $&i_iref
+  echo MODEL i_main_c$k $&i_main
+  echo MODEL i_drain_c$k $&i_drain
+  echo MODEL p_mw_c$k $&p_mw
 end
 alterparam code=7
 foreach t {" ".join(str(t) for t in TUNE_CODES)}
@@ -379,9 +385,9 @@ def bias_run(header, netlist_path, folder, vb1):
     probes = ["let y = -i(vf)", "let v1 = v(xdut.xcore.vb1)", f"let v2 = v(xdut.xcore.{netlist.GATE})"]
     control = ["alterparam code=1", "alterparam fc=1", "reset"]
     for j, level in enumerate(levels):
-        control += [f"alter vf dc={level:.6f}", "op", "let i = -i(vf)", f"echo MODEL i_{j} $&i",
-                    f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
-                    f"let c = imag(-i(vf)/v(xdut.xcore.vb1))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c"]
+        control += [f"alter vf dc={level:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
+                    f"let c = imag(-i(vf)/v(xdut.xcore.vb1))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c",
+                    f"setplot op{j + 1}", "let i = -i(vf)", f"echo MODEL i_{j} $&i"]
     for fc in (1, 0):
         control += [f"alterparam fc={fc}", "reset", f"alter vf dc={vb1:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}"]
         control += probes
@@ -399,6 +405,8 @@ RS p1 0 50
 {lg}
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
+* each level's ac keeps its operating point as the plot opN, which gives the DC figures
+.options keepopinfo klu
 .control
 set num_threads=1
 {chr(10).join(control)}
@@ -499,11 +507,10 @@ def aux_run(header, netlist_path, folder, vcas, vb3):
         levels = [settled * j / AUX_STEPS for j in range(AUX_STEPS + 1)]
         control = ["alterparam code=1", "alterparam fc=1", "reset"]
         for j, level in enumerate(levels):
-            control += [f"alter vx dc={level:.6f}", "op",
-                        "let i = i(vx)", f"echo MODEL i_{j} $&i",
-                        "let v = v(xdut.xcore.vb3)", f"echo MODEL vb3_{j} $&v",
-                        f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
-                        f"let c = imag(-i(vx))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c"]
+            control += [f"alter vx dc={level:.6f}", f"ac lin 1 {F_BIAS:g} {F_BIAS:g}",
+                        f"let c = imag(-i(vx))/(2*pi*{F_BIAS:g})", f"echo MODEL c_{j} $&c",
+                        f"setplot op{j + 1}", "let i = i(vx)", f"echo MODEL i_{j} $&i",
+                        "let v = v(xdut.xcore.vb3)", f"echo MODEL vb3_{j} $&v"]
         deck = f"""* model: {name.upper()} forced, code 1, FC closed
 .include {header}
 {top}
@@ -515,6 +522,8 @@ RS p1 0 50
 {lg}
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
+* each level's ac keeps its operating point as the plot opN, which gives the DC figures
+.options keepopinfo klu
 .control
 set num_threads=1
 {chr(10).join(control)}

@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from model import bench, lna, n_fc, netlist, parameters
+from model import bench, blocks, lna, n_fc, netlist, parameters
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 F0 = 2.4e9
@@ -280,6 +280,12 @@ def test_figure_of_merit():
     from model import datasheet
     assert datasheet.fom_db(20.0, 3.0, -10.0, 1.0) == pytest.approx(27.000, abs=0.005)
     assert datasheet.fom_db(20.0, 3.0, -10.0, 2.0) == pytest.approx(27.000 - 3.0103, abs=0.005)
+
+
+def test_sweep_point_at_f0():
+    """The macro run reads the model's own figures at 2.4 GHz from one point of its sweep."""
+    step = (blocks.SWEEP_STOP - blocks.SWEEP_START) / (blocks.SWEEP_POINTS - 1)
+    assert blocks.SWEEP_START + blocks.SWEEP_F0 * step == pytest.approx(blocks.F0, rel=1e-12)
 
 
 def test_touchstone_sweep_reader(tmp_path):
