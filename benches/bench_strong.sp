@@ -16,7 +16,9 @@
 * the burst's EMF amplitude from 50 ohm, sqrt(8*50*P)
 .param burst_dbm={pin_burst}
 .param burst_amplitude={sqrt(0.4*pow(10, burst_dbm/10))}
-.param t_on=35n t_off=75n t_stop=200n
+* The record ends 43 ns after the burst: the tone's recovery (about 2 ns) and the 20 ns in which
+* benches/measure.py reads the gain after it, twice over.
+.param t_on=35n t_off=75n t_stop=120n
 .csparam t_end={t_stop}
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.40e9)

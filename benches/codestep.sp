@@ -8,11 +8,14 @@
 .include bench_supply.sp
 .include bench_tune.sp
 .param vdd=1.2
-* The window after the step to code 0 is 1 us long: the tail that the code-0 clamp removes lasted
-* over 0.75 us, and the final gain is read in the window's last 100 ns.
-.param t_down=0.1u t_up=1.1u
+* Each window is 0.5 us long, the limit of code_settle, and its final gain is read in its last 100 ns;
+* a step still outside 0.1 dB at its window's end fails the run. The tone starts 20 ns before the
+* first step, and the record with it.
+.param t_down=30n t_up=0.53u t_tone=10n
+.csparam t_save={t_tone}
+.csparam t_stop=1.03u
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
-VS vs 0 dc 0 sin(0 6.325m 2.4e9)
+VS vs 0 dc 0 sin(0 6.325m 2.4e9 {t_tone})
 RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
@@ -33,7 +36,7 @@ RG0 g0s g0 200
 .options method=trap reltol=1e-3 klu
 .control
 set num_threads=1
-tran 40p 1.5u 0 40p
+tran 40p $&t_stop $&t_save 40p
 let src = v(vs)
 let out = v(rfout)
 let half = v(vdds)/2

@@ -7,9 +7,9 @@
 .include bench_tune.sp
 .include bench_wake.sp
 .param vdd=1.2
-* The window is 0.5 us, as in the deck wake.
-.param t_w1=0.1u t_tone=80n
-.csparam t_stop=0.6u
+* The window is 0.4 us and the release at 37.5 ns, as in the deck wake.
+.param t_w1=37.5n t_tone=17.5n
+.csparam t_stop=0.4375u
 VPD pds 0 pwl(0 {vdd} {t_w1} {vdd} {t_w1+100p} 0)
 VG2 g2s 0 0
 VG1 g1s 0 0

@@ -10,11 +10,11 @@
 .include bench_tune.sp
 .include bench_wake.sp
 .param vdd=1.2
-* The window is 0.5 us, as in the deck wake. While FC is closed the gain sits 0.99 dB below its
+* The window is 0.4 us, as in the deck wake. While FC is closed the gain sits 0.99 dB below its
 * settled value with about 0.02 dB of clock ripple, so settle_us reads either the bias settling
 * (0.14 us at tt) or FC's opening (0.22 us) on a few thousandths of a dB.
 .param t_p1=0.3u t_w2=0.312u t_tone=292n
-.csparam t_stop=0.812u
+.csparam t_stop=0.712u
 VPD pds 0 pwl(0 0 {t_p1} 0 {t_p1+100p} {vdd} {t_w2} {vdd} {t_w2+100p} 0)
 VG2 g2s 0 {vdd}
 VG1 g1s 0 {vdd}
