@@ -2,6 +2,7 @@
 #   make layout the drawn core, output match and tank, build/gds/lna_core.gds, lna_out.gds and lna_tank.gds
 #               (make picture: their PNG in doc/)
 #   make sim    the whole macro at typical: per-code S11, S21, NF and power, and the wake-up, as a table
+#               (each bench reported with its time as it ends)
 #   make crossings  the short benches at the corner crossings beyond the signed-off corners (not in CI)
 #   make nfc    the model bench at every corner, then model/n_fc.txt: the N_FC that the bias settling needs
 #   make iip3   the model's IIP3 on every gain code at tt
@@ -83,10 +84,9 @@ pending:
 
 test: pytest signoff pending
 
-# The whole macro at typical, benches one by one, then the table.
+# The whole macro at typical: four benches side by side, each reported as it ends, then the table.
 sim: build
-	@set -e; for b in sp noise wake wake_pulse; do signoff sim signoff/gayal_front.toml $$b --corner tt --samples 0 --out build/sim/$$b > build/sim_$$b.log 2>&1 || { tail -20 build/sim_$$b.log; exit 1; }; done
-	$(PY) benches/sim_table.py build/sim
+	@bash benches/sim.sh
 
 # The corner crossings beyond the signed-off corners (benches/crossings.toml), outside CI: the short
 # benches once at each, their row lines into build/crossings/rows.txt.

@@ -185,7 +185,8 @@ tank and the new Ld, and have not been run again.
 ## Commands
 
 - `make sim`: the whole macro at typical (tt, 1.2 V, 27 C): S11, S21, NF and power per gain code, and
-  the wake-up, as a table (the core, lna_out and lna_tank extracted).
+  the wake-up, as a table (the core, lna_out and lna_tank extracted). Its four benches (sp, noise,
+  wake, wake_pulse) run side by side, and each is printed with its time as it ends.
 - `make layout`: draws the core, the output match and the band-tuning tank, build/gds/lna_core.gds,
   build/gds/lna_out.gds and build/gds/lna_tank.gds, with the kit's PCells (`klayout -zz -r
   layout/lna_core.py`, `layout/lna_out.py` and `layout/lna_tank.py`); `make picture` renders
@@ -228,7 +229,7 @@ pending list, `signoff/pending`, which CI prints.
 | tb/ | the sequencer's self-checking bench and its reset test (Icarus), and run_logic.sh, the command bench "logic" |
 | flow/ | the sequencer in the stock OpenROAD flow: config.mk, wake_seq.sdc, run_flow.sh, report.py (the command bench "flow"), write_spice.py (the kit-cell netlist) |
 | model/ | the Python model: lna.py (the equations), blocks.py and extract.py (block simulations and the parameter file), parameters.py, bench.py (the command bench "model"), n_fc.py (N_FC, with its output n_fc.txt), touchstone.py, datasheet.py |
-| benches/ | the ngspice decks (sp, tune, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3, strong, strong_code0 and strong_tune0, out_loss for lna_out alone and tank for lna_tank alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
+| benches/ | the ngspice decks (sp, tune, noise, stab, wake, wake_pulse, wake_code1, codestep, pd, iip3, strong, strong_code0 and strong_tune0, clamp, out_loss for lna_out alone and tank for lna_tank alone), their fixtures, crossings.toml, measure.py (the figures computed in code), sim_table.py (the table of `make sim`) and absmax.py (`make absmax`) |
 | signoff/ | gayal_front.toml (the macro), lna_core.toml (the drawn core), lna_out.toml (the drawn output match), lna_tank.toml (the drawn band-tuning tank), gayal_front.limits.toml (the locked specification table, a byte-equal copy), pending |
 | tests/ | pytest: test_model.py, test_measure.py, test_rule_check.py, test_absmax.py, test_wake_seq_cosim.py; cases/ (test inputs written here), faults/ (planted faults, applied by signoff to a copy) |
 | doc/ | datasheet.rst (with its generated tables and plots in datasheet/), design_review.rst (the review table), corner_crossings.rst, failures/ (a note for each design failure met), the layout pictures |
@@ -237,7 +238,7 @@ Five planted faults are built (six entries, since one is caught twice), each a s
 macro top (caught by the S11 row), the bit-1 DAC unit sized as the bit-0 unit in schematic and layout
 alike (caught twice, by the transistors' gain-step row and by the model's least gain step), a drain
 line of the DAC array drawn one unit short (caught by LVS), the D clamp's gates tied to VDD in
-schematic and layout alike (caught by the strong-input Vds row at TUNE 0), and an off-by-one in the
+schematic and layout alike (caught by the clamp's own DC row, clamp_current, at every corner), and an off-by-one in the
 sequencer's count (caught by the logic bench).
 
 ## Interface
