@@ -16,9 +16,12 @@
 * the burst's EMF amplitude from 50 ohm, sqrt(8*50*P)
 .param burst_dbm={pin_burst}
 .param burst_amplitude={sqrt(0.4*pow(10, burst_dbm/10))}
-* The record ends 43 ns after the burst: the tone's recovery (about 2 ns) and the 20 ns in which
+* The burst starts at 15 ns: benches/measure.py reads the wanted tone's gain from 10 ns, when the tone
+* has settled, to the burst's start. 15 ns is 20 ns earlier than the 35 ns of before, 48 periods of
+* the wanted tone and 49 of the burst, so both meet the burst's start at the same phase as before.
+* The record ends 23 ns after the burst: the tone's recovery (about 2 ns) and the 10 ns in which
 * benches/measure.py reads the gain after it, twice over.
-.param t_on=35n t_off=75n t_stop=120n
+.param t_on=15n t_off=55n t_stop=80n
 .csparam t_end={t_stop}
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.40e9)

@@ -330,7 +330,7 @@ def tone_gain_db(t, src, out, t0, t1, f0=F_WANTED):
     return tc, 20 * np.log10(2 * a_out / a_src)
 
 
-def strong_figures(t, columns, f0=F_WANTED, settle_s=10e-9, before_s=20e-9, final_s=20e-9, tol_db=1.0):
+def strong_figures(t, columns, f0=F_WANTED, settle_s=10e-9, before_s=5e-9, final_s=10e-9, tol_db=1.0):
     """Peaks of each device type, the lowest voltage of the tank's switch nodes (node_min_v: below 0 V
     their junctions are forward biased) and the wanted tone's recovery after the burst.
 

@@ -30,15 +30,15 @@ RG1 g1s g1 200
 VG0 g0s 0 {vdd}
 RG0 g0s g0 200
 .save v(vdds) i(vddm) i(virefm) i(vseqm) i(l.xdut.xld.l1)
-* The average covers 16 whole CLK periods from 0.5 us. Read from 1 to 2 us instead, the figure was
-* 0.15% lower at tt and 0.10% lower at ff_hot, so the shorter run reads high if anything.
+* The average covers 8 whole CLK periods from 0.25 us. Read from 1 to 2 us instead, the figure was
+* 0.24% lower at tt and 0.17% lower at ff_hot, so the shorter run reads high if anything.
 .control
 set num_threads=1
-tran 1n 1u
-meas tran i_vdd_avg avg i(vddm) from=0.5u to=1u
-meas tran i_iref_avg avg i(virefm) from=0.5u to=1u
-meas tran i_ld_avg avg i(l.xdut.xld.l1) from=0.5u to=1u
-meas tran i_seq_avg avg i(vseqm) from=0.5u to=1u
+tran 1n 0.5u
+meas tran i_vdd_avg avg i(vddm) from=0.25u to=0.5u
+meas tran i_iref_avg avg i(virefm) from=0.25u to=0.5u
+meas tran i_ld_avg avg i(l.xdut.xld.l1) from=0.25u to=0.5u
+meas tran i_seq_avg avg i(vseqm) from=0.25u to=0.5u
 let i_vdd_ua = i_vdd_avg*1e6
 let i_iref_ua = i_iref_avg*1e6
 let idd_ua = i_vdd_ua + i_iref_ua

@@ -12,6 +12,9 @@ VP1 p1 0 dc 0 ac 1 portnum 1 z0 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+* KLU: the figures of the default solver to five significant digits in about three quarters of the time
+* (tt, extracted).
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
