@@ -15,14 +15,24 @@ XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .options keepopinfo klu
+.csparam vdd_pins={vdd}
 .control
 set num_threads=1
 let s11v = vector(8)*0
 let s21v = vector(8)*0
 let pv = vector(8)*0
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
+* the code pins by alter: alterparam and reset re-read the netlist, a quarter of the run's time,
+* for the same figures (tt, and a mismatch sample at ss_hot)
+  let b2 = floor($k/4)
+  let b1 = floor($k/2) - 2*floor($k/4)
+  let b0 = $k - 2*floor($k/2)
+  let v2 = vdd_pins*b2
+  let v1 = vdd_pins*b1
+  let v0 = vdd_pins*b0
+  alter vg2 dc = $&v2
+  alter vg1 dc = $&v1
+  alter vg0 dc = $&v0
 * One sweep a code, with 2.4 GHz and the upper band edge among its points; keepopinfo keeps the
 * operating point that it solves as the plot opN, which gives the power.
   sp lin 3 2.3165e9 2.4835e9
