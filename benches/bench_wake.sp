@@ -4,8 +4,13 @@
 * 50 ohm. CLK (32 MHz) and RST_N are CMOS at {vdd} levels with 100 ps edges through 50 ohm (CLK) and
 * 200 ohm. The deck gives PD and the code pins (pds, g2s, g1s, g0s), the start of the tone t_tone and
 * the stop time t_stop. Writes wake.txt (time, pd, src, out, code) from t_tone on for benches/measure.py.
-* The tone starts 20 ns before the release: the tone sets the time step (about 22 ps against the 40 ps
-* limit), and nothing is measured before the release.
+* The tone starts 5 ns (12 periods) before the release: the tone sets the time step (about 22 ps
+* against the 40 ps limit), and nothing is measured before the release. The step is that short because
+* ngspice sets trtol to 1 in any deck with XSPICE 'A' devices ("Reducing trtol to 1" in the log), so
+* a trtol in .options does nothing here (with the 'A' devices taken out the step was the 40 ps limit).
+* Set back to 7 by 'set xtrtol=7', the run took about half the time, but the gain moved by up to
+* 0.23 dB and the settling at tt from 0.249 to 0.151 us (tt, ss_cold, ff_hot, extracted); at xtrtol 2
+* the gain moved by 0.07 dB at ss_cold. So trtol stays at 1.
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.4e9 {t_tone})
 .csparam t_save={t_tone}

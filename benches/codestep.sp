@@ -8,12 +8,14 @@
 .include bench_supply.sp
 .include bench_tune.sp
 .param vdd=1.2
-* Each window is 0.5 us long, the limit of code_settle, and its final gain is read in its last 100 ns;
-* a step still outside 0.1 dB at its window's end fails the run. The tone starts 20 ns before the
-* first step, and the record with it.
-.param t_down=30n t_up=0.53u t_tone=10n
+* Each window is 0.35 us long and its final gain is read in its last 100 ns; a step still outside
+* 0.1 dB at its window's end fails the run, so a slower step fails rather than reading short. Against
+* windows of 0.5 us (and those of 1 us before them) the settling moved by at most 1.1 ns and the gain
+* by 0.003 dB at tt, ss_cold and ff_hot. The tone starts 5 ns (12 periods) before the first step, and
+* the record with it.
+.param t_down=30n t_up=0.38u t_tone=25n
 .csparam t_save={t_tone}
-.csparam t_stop=1.03u
+.csparam t_stop=0.73u
 * -40 dBm available from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV.
 VS vs 0 dc 0 sin(0 6.325m 2.4e9 {t_tone})
 RS vs p1 50

@@ -1,5 +1,5 @@
 * gayal-front wake bench: the whole circuit wakes from a long sleep at code 7 (PD falls at t_w1), with
-* the tone on RFIN from 20 ns before the release. benches/measure.py prints settle_us and gain_db.
+* the tone on RFIN from 5 ns before the release. benches/measure.py prints settle_us and gain_db.
 * The wake-up after a 12 ns PD pulse is the deck wake_pulse and the wake-up at code 1 the deck
 * wake_code1, both run beside this one.
 .include ../ip/gayal_front_ms.sp
@@ -13,7 +13,7 @@
 * at tt, ss_cold and ff_hot; one of 0.35 us read the gain at ss_cold 0.02 dB high. A wake-up still
 * outside 1 dB at the window's end fails the run. The release comes 1.25 ns after a rising CLK
 * edge, as in the other wake decks, and after RST_N has risen.
-.param t_w1=37.5n t_tone=17.5n
+.param t_w1=37.5n t_tone=32.5n
 .csparam t_stop=0.4375u
 VPD pds 0 pwl(0 {vdd} {t_w1} {vdd} {t_w1+100p} 0)
 VG2 g2s 0 {vdd}
