@@ -14,13 +14,14 @@ RS vs p1 50
 XLG p1 rfin coil l=10.8n q=30
 XDUT rfin rfout vdd 0 iref pd g2 g1 g0 tune2 tune1 tune0 fc gayal_front
 RL rfout 0 50
-* One 50 ns period after 50 ns is read: a second one (to 160 ns) moved IIP3 by 0.005 dB. The 4 ps
-* step stays, since 8 ps moved IIP3 by 0.07 dB and the two-tone gain by 0.02 dB (tt, extracted).
+* One 50 ns period after 30 ns is read: a second one (to 160 ns) moved IIP3 by 0.005 dB, and reading
+* after 30 ns in place of 50 ns moved it by 0.013 dB with the same two-tone gain. The 4 ps step stays,
+* since 8 ps moved IIP3 by 0.07 dB and the two-tone gain by 0.02 dB (tt, extracted).
 .control
 set num_threads=1
 alterparam code=7
 reset
-tran 4p 100n 0 4p
+tran 4p 80n 0 4p
 let out = v(rfout)
 set wr_singlescale
 set wr_vecnames
