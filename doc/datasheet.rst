@@ -153,7 +153,10 @@ the peak Vds, Vgs and Vgd over M1 to M4, the fast-charge switch, the clamp (whos
 both |D - VDD|) and the tank's switches, drivers and feeds against the card's 1.6 V, the lowest
 voltage of the tank's switch nodes, and the time after the burst until the wanted tone is back within 1 dB of its gain
 before it. The clamp conducts once D rises about
-0.7 V above VDD, so it is off for wanted signals and compresses only strong ones.
+0.7 V above VDD, so it is off for wanted signals and compresses only strong ones. Held 0.8 V above
+VDD with the core asleep (the clamp bench, DC), D takes 8.2 mA through the clamp at ss_cold, 11.8 mA
+at ss_hot, 13.9 mA at tt, 15.8 mA at ff_cold and 21.1 mA at ff_hot, against the row clamp_current's
+5 mA (extracted core; the two-core CI run of commit 7514021).
 
 The peak drain-bulk voltage is printed beside the card's VDB_MAX of 1.6 V and not judged. That
 figure is the threshold of the models' safe-operating-area check, which the kit also puts on its

@@ -7,7 +7,8 @@ the review of the first circuit by reading, L1-L5 from the review of the first l
 which re-ran the project's decks from a clean clone, and P1-P5 from the review of the signed-off
 design, which also ran cases beyond the benches (a strong input among them), M1, M3 and M4 from the
 review of the design with its strong-input fix (its M2, the drain-bulk peak, goes with the pads and
-ESD), and T3 from the review of the band-tuning plan. Benches are
+ESD), T3 from the review of the band-tuning plan, and V5 from the review of the landed band-tuning
+tank (its V1-V4 go with the tank's second pass). Benches are
 those of ``signoff/gayal_front.toml``, ``signoff/lna_core.toml``, ``signoff/lna_out.toml`` and
 ``signoff/lna_tank.toml``; "every corner" means the five corners of
 the specification table. Severity is serious where the case fails a binding row, moderate where it
@@ -220,3 +221,23 @@ erodes a margin or a figure the datasheet promises.
      - strong, strong_code0 and strong_tune0 benches at every corner: rows on the lowest switch-node
        voltage (at least -0.3 V) and on the peak Vds, Vgs and Vgd of the switches, drivers, feeds and
        divider beside the RF devices.
+   * - V5
+     - serious
+     - CI's cost. A clean clone of dc9d85d ran ``.ci/run`` in 300 CPU-minutes; pinned to two cores
+       (``taskset -c 0,1``, which signoff follows) it had not finished gayal_front's corner runs
+       after 120 minutes, CI's limit, so nothing would land on a two-core machine. The records ran
+       far past what their rows read (codestep 1.5 us for a 0.15 us settling, the strong decks to
+       200 ns for a 2 ns recovery), the sp deck solved three operating points a code, and the clamp
+       fault reran strong_tune0 at five corners because its slip showed only at ff_cold.
+     - Cost cut with no row, corner, sample or fault eased: codestep windows of 0.35 us with the tone
+       from 5 ns before the first step, strong records to 80 ns with the burst 20 ns earlier at the
+       same phase, wake windows of 0.4 us, one sweep a code in the sp deck and the model's macro run
+       with the operating point kept from it and the sp deck's code pins set without re-reading the
+       netlist, shorter pd and iip3 records, KLU in tune and stab, and a DC clamp bench with a row
+       clamp_current (at least 5 mA at 0.8 V above VDD) that the clamp fault now fails; fault builds
+       remake only lna_core. Every judged figure moved by at most 1.6 ns, 0.013 dB and 1.3 mV, and the
+       sleep current by 0.6% upward, at tt and the slowest corner of each deck changed
+       (doc/failures/two-core-run-time.md).
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 7514021 with an empty HOME:
+       SIGNOFF PASS on every configuration, 65.3 minutes and 126.2 CPU-minutes (2026-12-25); row
+       ``clamp_current`` at every corner, fault clamp_gate_vdd (spec:clamp_current).

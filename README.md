@@ -256,9 +256,15 @@ doc/datasheet.rst has the pin table and the timing.
 
 `signoff/pending` holds one part not built yet, the bias-code search driven by measured gain
 (`gain_search`). Every configuration in signoff/ otherwise ends SIGNOFF PASS in the run of the
-Results section. Each wake-up is a deck of its own, with the tone and the saved record only from 20 ns
-before its release, so every simulation bench runs in at most about 390 CPU seconds at tt, a third of
-signoff's 30-minute time-out (doc/failures/wake-run-time.md). A whole `.ci/run` still takes longer
-than the 45 minutes aimed at: 56 minutes on 8 cores for commit 4b0efeb (35 minutes of corner runs,
-then 18 minutes of planted faults, whose corner runs signoff takes a few at a time). The coils are lumped L-R models with
-the specified Q at 2.4 GHz only (what that leaves out is written in ip/coils.sp).
+Results section.
+
+CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7514021 with an empty HOME, pinned
+to two cores as on the smallest machine of this project, ended SIGNOFF PASS on every configuration in
+65.3 minutes with 126.2 CPU-minutes of user and system time (2026-12-25), against 90 minutes and
+150 CPU-minutes; the spec runs of gayal_front took 60 minutes of it, the planted faults 3. The
+longest run, iip3, took 259 s, under a third of signoff's 30-minute time-out. The project's own aim
+of 30 minutes is not met on two cores. Each deck's record ends where its rows stop reading
+(doc/failures/two-core-run-time.md, with the figures before and after).
+
+The coils are lumped L-R models with the specified Q at 2.4 GHz only (what that leaves out is
+written in ip/coils.sp).
