@@ -58,15 +58,16 @@
 ## Times
 
 CPU seconds (user) of `signoff sim signoff/gayal_front.toml BENCH --corner C --samples 0`, before
-(dc9d85d) and after (the decks as committed), extracted core, at tt and at the corner that was
-slowest in the first two-core CI run of this work, with up to seven such runs side by side on an
-8-core machine (scratch run folders of this work). A run's CPU seconds moved with the load by up
+(dc9d85d) and after (the decks as committed), extracted core: at tt, at the corner that was slowest
+in the first two-core CI run of this work (where two tied, one of them) and at a few others, with up
+to seven such runs side by side on an 8-core machine (scratch run folders of this work). A run's CPU seconds moved with the load by up
 to about a quarter, so read each pair, not the columns against each other:
 
 | deck | corner | before (s) | after (s) |
 |---|---|---|---|
 | sp | tt | 43 | 12 |
 | sp | ss_cold | 59 | 13 |
+| sp | ss_hot | 42 | 9 |
 | model | tt | 299 | 140 |
 | model | ss_cold | 405 | 205 |
 | codestep | tt | 349 | 193 |
@@ -111,6 +112,11 @@ current to 0.01 uA.
 | sp | ss_cold | gain_c0_db | 8.60679 | 8.60679 |
 | sp | ss_cold | gain_c7_db | 14.9602 | 14.9602 |
 | sp | ss_cold | p_c7_mw | 5.89723 | 5.89723 |
+| sp | ss_hot | s11_c0_db | -16.7239 | -16.7239 |
+| sp | ss_hot | s11_c7_db | -16.4411 | -16.4411 |
+| sp | ss_hot | gain_c0_db | 8.04793 | 8.04793 |
+| sp | ss_hot | gain_c7_db | 14.4513 | 14.4513 |
+| sp | ss_hot | p_c7_mw | 6.40338 | 6.40338 |
 | model | tt | gain_err_db | 0.05 | 0.05 |
 | model | tt | model_gain_step_db | 2.721 | 2.721 |
 | model | tt | settle_err_pct | 1 | 1 |
