@@ -60,8 +60,9 @@
 CPU seconds (user) of `signoff sim signoff/gayal_front.toml BENCH --corner C --samples 0`, before
 (dc9d85d) and after (the decks as committed), extracted core: at tt, at the corner that was slowest
 in the first two-core CI run of this work (where two tied, one of them) and at a few others, with up
-to seven such runs side by side on an 8-core machine (scratch run folders of this work). A run's CPU seconds moved with the load by up
-to about a quarter, so read each pair, not the columns against each other:
+to seven such runs side by side on an 8-core machine (scratch run folders of this work). A run's
+CPU seconds moved with the load by up to about a quarter, so read each pair, not the columns against
+each other:
 
 | deck | corner | before (s) | after (s) |
 |---|---|---|---|
