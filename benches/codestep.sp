@@ -10,9 +10,9 @@
 .param vdd=1.2
 * Each window is 0.35 us long and its final gain is read in its last 100 ns; a step still outside
 * 0.1 dB at its window's end fails the run, so a slower step fails rather than reading short. Against
-* windows of 0.5 us (and those of 1 us before them) the settling moved by at most 1.1 ns and the gain
-* by 0.003 dB at tt, ss_cold and ff_hot. The tone starts 5 ns (12 periods) before the first step, and
-* the record with it.
+* windows of 0.5 us the settling moved by at most 1.1 ns, and against the 1 us windows before them by
+* at most 1.6 ns, the gain by 0.003 dB (tt, ss_cold and ff_hot, extracted). The tone starts 5 ns
+* (12 periods) before the first step, and the record with it.
 .param t_down=30n t_up=0.38u t_tone=25n
 .csparam t_save={t_tone}
 .csparam t_stop=0.73u

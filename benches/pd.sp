@@ -31,8 +31,8 @@ VG0 g0s 0 {vdd}
 RG0 g0s g0 200
 .save v(vdds) i(vddm) i(virefm) i(vseqm) i(l.xdut.xld.l1)
 * The average covers 8 whole CLK periods from 0.25 us. Read from 1 to 2 us instead, the figure was
-* 0.24% lower at tt, 0.60% lower at ss_cold and 0.17% lower at ff_hot, so the shorter run reads high
-* if anything.
+* 0.24% lower at tt, 0.60% lower at ss_cold and 0.17% lower at ff_hot (extracted), so the shorter run
+* reads high if anything.
 .control
 set num_threads=1
 tran 1n 0.5u

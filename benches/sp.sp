@@ -22,8 +22,9 @@ let s11v = vector(8)*0
 let s21v = vector(8)*0
 let pv = vector(8)*0
 foreach k 0 1 2 3 4 5 6 7
-* the code pins by alter: alterparam and reset re-read the netlist, a quarter of the run's time,
-* for the same figures (tt, and a mismatch sample at ss_hot)
+* the code pins by alter, with the bits of bench_pins.sp's b2..b0: alterparam and reset re-read the
+* netlist, a quarter of the run's time, for the same figures (tt, ss_cold and a mismatch sample at
+* ss_hot, extracted)
   let b2 = floor($k/4)
   let b1 = floor($k/2) - 2*floor($k/4)
   let b0 = $k - 2*floor($k/2)

@@ -10,9 +10,9 @@
 .param vdd=1.2
 * The window is 0.4 us. Against the window of 0.5 us before it (which read as windows of 0.7 and
 * 1.2 us did at tt and ss_cold), it read the settling within 0.0001 us and the gain within 0.005 dB
-* at tt, ss_cold and ff_hot; one of 0.35 us read the gain at ss_cold 0.02 dB high. A wake-up still
-* outside 1 dB at the window's end fails the run. The release comes 1.25 ns after a rising CLK
-* edge, as in the other wake decks, and after RST_N has risen.
+* at tt, ss_cold and ff_hot (extracted); one of 0.35 us read the gain at ss_cold 0.02 dB high. A
+* wake-up still outside 1 dB at the window's end fails the run. The release comes 1.25 ns after a
+* rising CLK edge, as in the other wake decks, and after RST_N has risen.
 .param t_w1=37.5n t_tone=32.5n
 .csparam t_stop=0.4375u
 VPD pds 0 pwl(0 {vdd} {t_w1} {vdd} {t_w1+100p} 0)
