@@ -42,18 +42,18 @@
     and a row clamp_current (at least 5 mA at 0.8 V, every corner); the clamp fault now fails it in
     a few seconds a corner. The DAC faults and the clamp fault rebuild only lna_core's GDS.
   - `make sim` runs its four benches side by side and prints each with its time as it ends.
-- Tried and not taken:
+- Tried and not taken (scratch copies, extracted core):
   - The wake decks' step is about 22 ps, against the 40 ps limit, because ngspice sets trtol to 1 in
     any deck with XSPICE 'A' devices (each run's log says "Reducing trtol to 1 for xspice 'A'
     devices"), which is also why trtol 20 changed nothing in the wake-run-time note. With the 'A'
     devices taken out of a scratch copy the step was the 40 ps limit. `set xtrtol=7` halved the run
-    time, but moved the gain by up to 0.23 dB (tt, ss_cold, ff_hot) and the tt settling from 0.249
+    time, but moved the gain by up to 0.23 dB (wake at tt, ss_cold, ff_hot) and the tt settling from 0.249
     to 0.151 us; `set xtrtol=2` moved the gain at ss_cold by 0.07 dB. Not taken.
   - codestep with a 50 ps step limit: the gains moved by 0.17-0.34 dB and the settling by up to
     3.7 ns (tt, ss_cold). Not taken.
-  - KLU in iip3 (gear, reltol 1e-4): 'timestep too small' at the first step. Not taken.
+  - KLU in iip3 (gear, reltol 1e-4): 'timestep too small' at the first step (tt). Not taken.
   - `rshunt=1e12` to spare the sp deck's gmin stepping: the gmin stepping stayed and the run took
-    five times as long. Not taken.
+    five times as long (tt). Not taken.
 
 ## Times
 
