@@ -39,8 +39,10 @@ Pins
      - function
    * - RFIN
      - RF input
-     - from a 50 ohm port through the off-chip gate coil Lg (10.8 nH, Q 30 or better); DC-blocked
-       inside the macro
+     - from a 50 ohm port through the off-chip gate coil Lg (10.8 nH ±2%, Q 30 or better); DC-blocked
+       inside the macro. A coil 5% low fails the S11 limit at the fast, hot corner on code 0
+       (S-parameter runs of the extracted macro at TUNE 4 with Lg scaled, apart from the signoff run,
+       which holds Lg at 10.8 nH).
    * - RFOUT
      - RF output
      - into 50 ohm, DC-blocked inside the macro

@@ -20,13 +20,13 @@ figures are from the run of the Results section, with the core, lna_out and lna_
 doc/datasheet.rst is the datasheet.
 
 ```
-            off-chip                 lna_core (drawn, extracted)                   on-chip, lumped
- 50 ohm --[Lg 10.8 nH, Q30]-- RFIN --|C0|-- g1 --+-- M1 --- M2 --+
-                                                 |   |src          +-- D --[Ld 2.4 nH, Q10]-- VDD, D clamp (NMOS diode) to VDD
-                                                 | [Ls 2.05 nH]    |   +-- lna_out (drawn): C1 series, C2 + rsil shunt,
-                                                 +--|C_AUX|-- g3 -- M3 --- M4 --+               1 kohm shunt -- RFOUT -- 50 ohm
-                                                                                   +-- lna_tank (drawn): MIM units 1x 2x 4x -- switch nodes
-                                                                                       (held near mid-rail by rppd) -- NMOS to VSS (TUNE2..0)
+            off-chip                     lna_core (drawn, extracted)                   on-chip, lumped
+ 50 ohm --[Lg 10.8 nH ±2%, Q30]-- RFIN --|C0|-- g1 --+-- M1 --- M2 --+
+                                                     |   |src          +-- D --[Ld 2.4 nH, Q10]-- VDD, D clamp (NMOS diode) to VDD
+                                                     | [Ls 2.05 nH]    |   +-- lna_out (drawn): C1 series, C2 + rsil shunt,
+                                                     +--|C_AUX|-- g3 -- M3 --- M4 --+               1 kohm shunt -- RFOUT -- 50 ohm
+                                                                                       +-- lna_tank (drawn): MIM units 1x 2x 4x -- switch nodes
+                                                                                           (held near mid-rail by rppd) -- NMOS to VSS (TUNE2..0)
  bias: IREF --(PD break)-- Mb1 diode -- vb1 (CN) --[RB 10k, FC switch across]-- g1
        vb1 -- Mn_ref x4 (cascoded) -- PMOS DAC 1x 2x 4x (G2..G0, unused gates at VDD) -- M5 x4 diode -- vb3 --[RBA 10k]-- g3
        VCAS: replica stack at M1/M2 density, 8 pF bypass; VSS in PD; vb3 clamped in PD and at code 0
@@ -243,8 +243,10 @@ sequencer's count (caught by the logic bench).
 
 ## Interface
 
-RFIN from a 50 ohm port through the off-chip Lg; RFOUT into 50 ohm. IREF takes 50 uA from the user's
-PMOS mirror (power counts it; PD opens its path). PD, G2..G0, TUNE2..0, CLK (32 MHz) and RST_N are
+RFIN from a 50 ohm port through the off-chip Lg (10.8 nH ±2%, Q 30 or better); RFOUT into 50 ohm. A
+coil 5% low fails the S11 limit at the fast, hot corner on code 0 (S-parameter runs of the extracted
+macro at TUNE 4 with Lg scaled, apart from the benches, which hold Lg at 10.8 nH). IREF takes 50 uA
+from the user's PMOS mirror (power counts it; PD opens its path). PD, G2..G0, TUNE2..0, CLK (32 MHz) and RST_N are
 CMOS at the supply's levels. PD high is sleep. CLK may run or stop while PD is high; it must run from PD's fall,
 and from RST_N's rise with PD low, for at least N_FC + 3 = 9 cycles (a reset is treated as sleep and
 runs the count again). Gain codes and TUNE codes can change while the macro is awake. TUNE 4 centres
