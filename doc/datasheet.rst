@@ -13,7 +13,8 @@ so one TUNE code centres it in the band at any corner.
 
 Every figure in this datasheet comes from one whole `signoff run signoff/gayal_front.toml`, whose
 date and label head the generated tables, and from two make targets run on the same netlists after it
-(`make nf-schematic` and `make absmax`). The core and lna_out are simulated as extracted from their
+(`make nf-schematic` and `make absmax`). The one exception is the gate coil's tolerance in the pin
+table, which comes from S-parameter runs with Lg scaled. The core and lna_out are simulated as extracted from their
 layouts (capacitance only), lna_tank too, and the coils as lumped L-R models with their Q at 2.4 GHz. Figures
 marked "model" come from the Python model (model/), whose parameters come from block simulations of
 the same extracted core at the same corner.
